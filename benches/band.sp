@@ -1,31 +1,17 @@
 inswing band: output power at 860, 915 and 960 MHz, 0 dBm carrier
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/inswing_analog.spice
-.include $ROOT/circuits/inswing_network.spice
+.include $ROOT/benches/board.inc
 
 .param freq=915e6
 
 * board supplies
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
 
-* carrier, 0 dBm available from 50 ohm
-Vcarrier carrier_source 0 sin(0 0.6325 {freq})
-Rcarrier carrier_source rf_board 50
+.include $ROOT/benches/carrier.inc
 
 * enables through kit buffers, raised at 1 ns
 Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
-Renable enable_source enable 1k
-Xbuf_receiver enable 0 0 vdd vdd receiver_on sky130_fd_sc_hd__buf_2
-Xbuf_shifter enable 0 0 vdd vdd shifter_on sky130_fd_sc_hd__buf_2
-Xbuf_driver enable 0 0 vdd vdd driver_on sky130_fd_sc_hd__buf_2
-Xbuf_clamp enable 0 0 vdd vdd clamp_off sky130_fd_sc_hd__buf_2
-
-* amplifier and board
-Xpa rf_in drain receiver_on shifter_on driver_on clamp_off vdd vdrv vss vss_rx inswing_analog
-Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
+.include $ROOT/benches/enables.inc
 
 .control
 set num_threads=1

@@ -1,16 +1,12 @@
 inswing carrier_loss: carrier stops during a packet at full output, switch must rest off
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/inswing_analog.spice
-.include $ROOT/circuits/inswing_network.spice
+.include $ROOT/benches/board.inc
 
 .param freq=915e6
 .param stop_cycles=100
 
 * board supplies
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
 
 * carrier, 0 dBm available from 50 ohm, stopped at the end of a whole cycle
 Bcarrier carrier_source 0 V = 0.6325*sin(2*pi*{freq}*time)*(time < {stop_cycles/freq})
@@ -18,15 +14,7 @@ Rcarrier carrier_source rf_board 50
 
 * enables through kit buffers, raised at 1 ns
 Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
-Renable enable_source enable 1k
-Xbuf_receiver enable 0 0 vdd vdd receiver_on sky130_fd_sc_hd__buf_2
-Xbuf_shifter enable 0 0 vdd vdd shifter_on sky130_fd_sc_hd__buf_2
-Xbuf_driver enable 0 0 vdd vdd driver_on sky130_fd_sc_hd__buf_2
-Xbuf_clamp enable 0 0 vdd vdd clamp_off sky130_fd_sc_hd__buf_2
-
-* amplifier and board
-Xpa rf_in drain receiver_on shifter_on driver_on clamp_off vdd vdrv vss vss_rx inswing_analog
-Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
+.include $ROOT/benches/enables.inc
 
 .control
 set num_threads=1

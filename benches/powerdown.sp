@@ -1,27 +1,18 @@
 inswing powerdown: every enable low, clock running
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/board.inc
 .include $ROOT/build/inswing_sequencer_gates.spice
-.include $ROOT/circuits/inswing_analog.spice
-.include $ROOT/circuits/inswing_network.spice
 
 .param period=31.25n
 .param edge=200p
 
 * board supplies
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
 
 * clock and enable come from the chip's own domain, on a supply that is not counted
-Vchip vdd_chip 0 {vdd}
-Vclock clock_source 0 pulse(0 {vdd} 5n {edge} {edge} {period/2-edge} {period})
-Rclock clock_source clock_in 1k
-Xclock clock_in 0 0 vdd_chip vdd_chip clk sky130_fd_sc_hd__clkbuf_2
+.include $ROOT/benches/clock.inc
 Venable enable_d 0 0
-Xlaunch clk enable_d 0 0 vdd_chip vdd_chip enable sky130_fd_sc_hd__dfxtp_1
 Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd})
-Rreset reset_source rst_n 1k
 
 * carrier source off, 50 ohm to ground
 * A 0 dBm carrier left on adds about 0.1 uA at ff_hot and makes the run several times longer.
@@ -33,10 +24,6 @@ Xbuf_receiver receiver_q vss vss vdd vdd receiver_on sky130_fd_sc_hd__buf_2
 Xbuf_shifter shifter_q vss vss vdd vdd shifter_on sky130_fd_sc_hd__buf_2
 Xbuf_driver driver_q vss vss vdd vdd driver_on sky130_fd_sc_hd__buf_2
 Xbuf_clamp clamp_q vss vss vdd vdd clamp_off sky130_fd_sc_hd__buf_2
-
-* amplifier and board
-Xpa rf_in drain receiver_on shifter_on driver_on clamp_off vdd vdrv vss vss_rx inswing_analog
-Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 
 .control
 set num_threads=1

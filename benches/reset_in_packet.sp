@@ -1,9 +1,7 @@
 inswing reset_in_packet: the sequencer is reset during a packet at full output
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/board.inc
 .include $ROOT/benches/sequencer_cosim.inc
-.include $ROOT/circuits/inswing_analog.spice
-.include $ROOT/circuits/inswing_network.spice
 
 .param freq=915e6
 .param period=31.25n
@@ -14,33 +12,20 @@ inswing reset_in_packet: the sequencer is reset during a packet at full output
 
 * board supplies
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
 
 * clock, reset and enable from the chip's own domain, on a supply that is not counted
-Vchip vdd_chip 0 {vdd}
-Vclock clock_source 0 pulse(0 {vdd} 5n {edge} {edge} {period/2-edge} {period})
-Rclock clock_source clock_in 1k
-Xclock clock_in 0 0 vdd_chip vdd_chip clk sky130_fd_sc_hd__clkbuf_2
+.include $ROOT/benches/clock.inc
 * released at 20 ns, asserted again in the packet, away from any clock edge
 Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd} {launch_on+7.3*period} {vdd} {launch_on+7.3*period+edge} 0)
-Rreset reset_source rst_n 1k
 * D moves half a period ahead of each launch edge
 Venable enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
 + {launch_off-period/2} {vdd} {launch_off-period/2+edge} 0)
 Renable enable_source enable_d 1k
-Xlaunch clk enable_d 0 0 vdd_chip vdd_chip enable sky130_fd_sc_hd__dfxtp_1
 
-* carrier, 0 dBm available from 50 ohm
-Vcarrier carrier_source 0 sin(0 0.6325 {freq})
-Rcarrier carrier_source rf_board 50
+.include $ROOT/benches/carrier.inc
 
 * sequencer, RTL in Icarus with kit output buffers on vdd
 Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd vss inswing_sequencer_cosim
-
-* amplifier and board
-Xpa rf_in drain receiver_on shifter_on driver_on clamp_off vdd vdrv vss vss_rx inswing_analog
-Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 
 .control
 set num_threads=1
