@@ -22,7 +22,7 @@ Rbond_vss_rx vss_rx_bond 0 0.144
 Lfeed pad feed_mid 15.81n
 Rfeed feed_mid vdrain_board 2.272
 
-* ladder from sizing/operating_point.py, drain impedance flat to 0.7 % over the band
+* ladder from sizing/operating_point.py --capacitance 5e-12 --ron 1.85, drain impedance flat to 0.7 % over the band
 L1 pad ladder_1 5.442n
 RL1 ladder_1 ladder_2 0.782
 C1 ladder_2 0 6.626p

@@ -19,9 +19,9 @@ Switch wider than one model bin
 -------------------------------
 
 A 1.2 mm switch written as one nfet_g5v0d10v5 instance stopped ngspice with
-"could not find a valid modelname": the kit's bins for this device end at a
-width of 1.01 mm. The switch is now two 0.6 mm halves (m=2), which the layout
-draws as fingers anyway.
+"could not find a valid modelname": the kit's binned models for this device
+end at a width of 1.01 mm. The switch in the core is now 1 mm, written as two
+0.5 mm halves (W=500 nf=50 m=2), which the layout draws as fingers anyway.
 
 Output power short at 4 pF
 --------------------------
@@ -32,6 +32,12 @@ driver, core and network gave 14.9 dBm at tt, which leaves too little for the
 scales with the shunt capacitance at a fixed design set, so we moved to 5 pF
 and a 1.2 mm switch, and synthesised the ladder again for the lower load
 (27.9 ohm and 16.1 ohm of reactance). The same run then gave 15.5 dBm.
+
+The core now has a 1 mm switch (R_on about 2.2 ohm at tt) with the 5 pF
+total, but the committed ladder is still the one synthesised for the 1.2 mm
+switch's 1.85 ohm. ``python sizing/operating_point.py --capacitance 5e-12
+--ron 1.85`` gives the committed network exactly. The same run with 2.2 ohm
+moves no element by more than 0.7 %, so the ladder was kept.
 
 Poly resistor sized for the wrong sheet
 ---------------------------------------
@@ -89,11 +95,13 @@ limit of this kind needs a one-shot started by the rising edge.
 Stretched last pulse when the carrier stops
 -------------------------------------------
 
-When the carrier stops, the receiver's last output pulse lasts about 0.9 ns
-instead of 0.55 ns, because its input settles back to the trip point and the
-rest offset takes time to pull the output low. The switch is then on for about
-1.5 ns, the feed current grows, and the drain rings to 5.63 V at ss_hot and
-6.00 V at ss_cold at 2.0 V (``carrier_loss``). The row stays open.
+When the carrier stops, the receiver's last output pulse lasts 1.52 ns at
+ss_cold (1.37 ns at ss_hot) against 0.53 ns for a normal pulse, because its
+input settles back to the trip point and the rest offset takes time to pull
+the output low (pulse widths read from the first cut's ``carrier_loss``
+waveforms). The switch is then held on, the feed current at opening is
+144 mA against 52 mA, and the drain rings to 6.00 V at ss_cold and 5.63 V at
+ss_hot at 2.0 V (``carrier_loss`` in the first cut's whole ``signoff run``).
 
 Receiver duty drifted with temperature
 --------------------------------------

@@ -136,7 +136,7 @@ First review of the plan
      - The switch's own drain capacitance is only a third of the shunt
        capacitance.
      - minor
-     - A 4.2 pF MIM carries most of the 5 pF.
+     - A 4.4 pF MIM carries most of the 5 pF.
      - ``output_power``, ``peak_drain_voltage``
      - met
 
