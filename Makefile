@@ -6,6 +6,7 @@ CONFIG := signoff/inswing.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 .PHONY: all setup build pa test pytest signoff sizing records clean
 
@@ -18,7 +19,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-build: sequencer
+build: sequencer layout
 
 # main bench at typical
 pa: setup build

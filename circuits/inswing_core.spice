@@ -3,17 +3,13 @@
 .subckt inswing_core in gate drain vdrv vss
 
 * last stage, fan-out about 1.5 into the switch gate
-XMP gate in vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=550 L=0.5 nf=50 ad=138 as=138 pd=575 ps=575 $ pfet three times the nfet for equal edges
-XMN gate in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=184 L=0.5 nf=16 ad=46 as=46 pd=192 ps=192
+XMP gate in vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=550 L=0.5 nf=50 ad=137.5 as=143 pd=575 ps=598 $ pfet three times the nfet for equal edges
+XMN gate in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=184 L=0.5 nf=16 ad=46 as=51.75 pd=192 ps=216
 
 * switch
-XMSW drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 ad=125 as=125 pd=525 ps=525 m=2 $ 1 mm, R_on 2.2 ohm at tt, in halves because one model bin stops at 1 mm
+XMSW drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=50 ad=125 as=130 pd=525 ps=546 m=2 $ 1 mm, R_on 2.2 ohm at tt, in halves because one model bin stops at 1 mm
 
 * shunt, so that the total with switch, wiring and pad is 5 pF
 XCSH drain vss sky130_fd_pr__cap_mim_m3_1 W=47 L=47 $ 4.4 pF
-
-* estimated wire loads
-Cw_gate gate vss 60f
-Cw_drain drain vss 150f
 
 .ends inswing_core

@@ -1,0 +1,89 @@
+inswing core: last stage, switch and shunt alone into the board network at 915 MHz
+
+.include $ROOT/circuits/inswing_network.spice
+
+.param freq=915e6
+.param period={1/freq}
+.param turn_on=1.0
+.param edge=120p
+.param low_width=220p
+.csparam freq={freq}
+.csparam turn_on={turn_on}
+.csparam driver_supply={vdrv}
+.csparam drain_supply={vdrain}
+
+* board supplies
+Vvdd vdd_board 0 {vdd}
+Vvdrv vdrv_board 0 {vdrv}
+Vvdrain vdrain_board 0 {vdrain}
+Rrf rf_board 0 50
+
+* driver's last inverter: a vdrv-level pulse through its on-resistance
+* The pulse is low for low_width, which sets the switch on-time near 40 % at tt.
+* 65 ohm is the 105/35 um stage at full drive (sizing tables, tt).
+Vdrive drive_source vss pulse({vdrv} 0 0.2n {edge} {edge} {low_width} {period})
+Rdrive drive_source in 65
+
+* on-chip vdrv decoupling as in inswing_analog
+XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
+
+Xcore in gate drain vdrv vss inswing_core
+Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
+
+.control
+set num_threads=1
+save out drain vss gate i(Vvdrv) i(Vvdrain)
+tran 4p 120n 80n
+
+* last 20 whole cycles
+let stop = 120e-9
+let start = stop - 20/freq
+let omega = 2*pi*freq
+
+* fundamental into the load
+let in_phase = v(out)*cos(omega*time)
+let quadrature = v(out)*sin(omega*time)
+meas tran out_cos integ in_phase from=$&start to=$&stop
+meas tran out_sin integ quadrature from=$&start to=$&stop
+let amplitude = 2*sqrt(out_cos^2 + out_sin^2)/(stop - start)
+let pout_w = amplitude^2/(2*50)
+
+* supply power
+meas tran idrv avg i(Vvdrv) from=$&start to=$&stop
+meas tran idrain avg i(Vvdrain) from=$&start to=$&stop
+let driver_w = -idrv*driver_supply
+let drain_w = -idrain*drain_supply
+
+* switch gate and drain
+let vds = v(drain) - v(vss)
+let vgs = v(gate) - v(vss)
+let on = vgs gt turn_on
+meas tran vds_peak_v max vds from=$&start to=$&stop
+meas tran on_share avg on from=$&start to=$&stop
+meas tran gate_top max vgs from=$&start to=$&stop
+let low_level = 0.1*gate_top
+let high_level = 0.9*gate_top
+meas tran rise_start when vgs=$&low_level rise=1 td=$&start
+meas tran rise_end when vgs=$&high_level rise=1 td=$&rise_start
+meas tran fall_start when vgs=$&high_level fall=1 td=$&rise_end
+meas tran fall_end when vgs=$&low_level fall=1 td=$&fall_start
+
+* figures
+let pout_dbm = 10*log10(pout_w*1e3)
+let drain_eff_pct = 100*pout_w/drain_w
+let drain_mw = drain_w*1e3
+let driver_mw = driver_w*1e3
+let on_time_pct = 100*on_share
+let gate_rise_ps = 1e12*(rise_end - rise_start)
+let gate_fall_ps = 1e12*(fall_end - fall_start)
+echo "pout_dbm = $&pout_dbm"
+echo "drain_eff_pct = $&drain_eff_pct"
+echo "drain_mw = $&drain_mw"
+echo "driver_mw = $&driver_mw"
+echo "vds_peak_v = $&vds_peak_v"
+echo "on_time_pct = $&on_time_pct"
+echo "gate_rise_ps = $&gate_rise_ps"
+echo "gate_fall_ps = $&gate_fall_ps"
+.endc
+
+.end
