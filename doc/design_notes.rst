@@ -152,3 +152,49 @@ Level shifter leaked in power-down
 
 An input inverter's pfet_01v8 at L 0.15 um, off in power-down, leaked
 0.47 uA at ff_hot. It is now a pfet_01v8_hvt, which leaks 1.8 nA.
+
+Wide vss buses too close to the switch's end strips
+---------------------------------------------------
+
+The first drawn core failed DRC in both decks, with 484 met2 spacing errors
+from Magic and 4 from KLayout (``signoff run signoff/inswing_core.toml --only
+drc``). The side vss buses are wider than 3 um, and met2 that wide needs
+0.28 um to any met2 that it does not touch. They stood 0.23 um from the met2
+of the first and last source strips, which are on vss too but meet the buses
+only above and below the rows, so the rule still applies. The buses now stop
+0.33 um short of the strips.
+
+Core wiring larger than its estimate
+------------------------------------
+
+Extracted, the drawn core has about 350 fF of wiring on the switch gate (139 fF
+to vss, 114 fF to vdrv, 55 fF to drain and 39 fF to in) against the 60 fF
+estimate, and 431 fF from drain to vss against 150 fF (``signoff extract
+signoff/inswing_core.toml inswing_core``). Most of the gate's share comes from
+the met3 plane that collects the last stage's drains over its source straps,
+and from the side-by-side strips of every finger. The plane first also covered
+the empty ground beside the last stage's nfet, and was cut back to the devices,
+which took gate to vss from 148 fF to 139 fF. In the ``core`` bench at tt the
+extracted core gives 15.01 dBm, gate edges of 180 ps and 163 ps and 27.6 mW
+from vdrv, where the schematic with the old estimates gave 15.10 dBm, 164 ps,
+142 ps and 24.2 mW (``signoff sim signoff/inswing_core.toml core --corner tt``,
+with and without ``--schematic``). The edges are now over their 150 ps budget
+at tt in this bench.
+
+With the extracted core in the whole amplifier at tt (a scratch configuration
+that includes ``signoff/inswing.toml`` and gives the core its layout, ``pa``),
+output power is 15.46 dBm against 15.53 dBm, drain efficiency 62.3 % against
+64.3 %, supply power 125.3 mW against 119.7 mW and the peak drain voltage at
+2.0 V 3.81 V against 3.90 V in the first cut's whole run on the schematic.
+
+Output power at ss_hot close to its row at a 40 % on-time
+---------------------------------------------------------
+
+With its input pulse set for a 39.5 % on-time at tt, the extracted core gives
+13.06 dBm at ss_hot (39.9 % on-time), only 0.06 dB above the 13 dBm row
+(whole ``signoff run signoff/inswing_core.toml``). Output power at ss_hot rises
+with on-time, to 13.67 dBm at 44.3 % and 14.15 dBm at 48.3 % (scratch runs of
+``core`` with a longer input pulse). The first cut's ``pa`` ran at a 60.6 %
+on-time at ss_hot. Once the on-time loop holds 40 % at every corner, the
+``output_power`` row at ss_hot is likely to have as little in hand. The core's
+sizes were left as they are, so this stays open for the loop and the driver.

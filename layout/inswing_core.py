@@ -63,11 +63,8 @@ def pin(cell, layer, name, x0, y0, x1, y1):
 
 
 def fingers(cell, x0, y0, width, count, polarity, bar_edge, source_span):
-    """One row of gates on a shared diffusion, source strips even, drain strips odd.
-
-    The poly runs from the far end to bar_edge, where a gate bar picks it up.
-    Sources reach source_span on met2. Drains stop on met2 islands that a met3
-    plane above collects through via2.
+    """Gates on one diffusion. Even strips are sources, strapped on met2 over
+    source_span, and odd strips are drains, left as met2 islands for a met3 plane.
     """
     y1 = y0 + width
     x1 = x0 + count * PITCH + STRIP
@@ -152,12 +149,16 @@ def build():
     vss_bottom = bottom_tap - 3.12
     rect(cell, "met2", bus_left, top_tap - 0.18, bus_right, vss_top)
     rect(cell, "met2", bus_left, vss_bottom, bus_right, bottom_tap + 0.18)
+    # The side buses stay 0.3 um off the end strips, because met2 wider than
+    # 3 um needs 0.28 um to any met2 that it does not touch.
     rect(cell, "met2", bus_right - 3.7, vss_bottom, bus_right, vss_top)
     rect(cell, "met2", bus_left, -channel, middle - 1.5, channel)
     rect(cell, "met2", middle + 1.5, -channel, bus_right, channel)
     pin(cell, "met2", "vss", bus_left, vss_bottom, -0.3, vss_top)
 
     # drain planes on met3, joined on the right
+    # Each plane is 9.4 um of met3, good for 140 mA rms at the kit's 14.9 mA/um,
+    # which is about twice its row's share of the 150 mA switch peak.
     drain_bar = (row_right + 0.5, row_right + 5.5)
     plane = switch_width - 0.6
     rect(cell, "met3", 0.03, channel + 0.3, drain_bar[1], channel + 0.3 + plane)
@@ -174,7 +175,7 @@ def build():
     cuts(cell, "via3", trunk[0] + 0.1, -1.1, trunk[1] - 0.1, 1.1)
 
     # last stage nfet: 16 fingers of 11.5 um, centred on the trunk
-    stage_n = top_tap + 2.42 + TAP_GAP
+    stage_n = middle_tap + TAP_GAP
     stage_left = 17.0
     in_bar = stage_n + 11.5 + 0.5
     _, stage_n_top = fingers(cell, stage_left, stage_n, 11.5, 16, "n", in_bar,
