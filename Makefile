@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all setup build pa test pytest signoff sizing records clean
+.PHONY: all setup build pa test pytest signoff sizing records crossings clean
 
 all: build
 
@@ -46,6 +46,13 @@ records: setup build
 	@for bench in $(RECORDS); do \
 		signoff sim $(CONFIG) $$bench --corner tt --out build/records/$$bench || exit 1; \
 	done
+
+# each block's shortest bench once at the crossings of the ranges, for doc/recorded_runs.rst
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_high_passives,ff_cold_high_passives,ss_hot_low_passives,ss_cold_low_passives
+CROSSING_BENCHES := receiver_loop receiver_duty level_shifter on_time_loop core vdd_absent sequencer_timing
+
+crossings: setup build
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/records/crossings
 
 # generated tables of the kit's devices, committed with their generator
 sizing: setup

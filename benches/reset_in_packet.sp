@@ -6,8 +6,8 @@ inswing reset_in_packet: the sequencer is reset during a packet at full output
 .param freq=915e6
 .param period=31.25n
 .param edge=200p
-* enable launched on the clock edge at 98.75 ns, withdrawn ten clocks later
-.param launch_on={5n+3*period}
+* enable launched on the clock edge at 67.5 ns, two clocks after reset release, withdrawn ten clocks later
+.param launch_on={5n+2*period}
 .param launch_off={launch_on+10*period}
 
 * board supplies
@@ -30,14 +30,14 @@ Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd
 .control
 set num_threads=1
 save drain vss xpa.gate i(Vvdrain)
-tran 4p 500n 0 20p
+tran 4p 400n 0 20p
 
-* reset at 326.9 ns; judged over the last 100 ns
+* reset at 295.6 ns; judged over the last 50 ns
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=400n to=500n
-meas tran idrain avg i(Vvdrain) from=400n to=500n
+meas tran gate_peak_v max vgs from=350n to=400n
+meas tran idrain avg i(Vvdrain) from=350n to=400n
 let drain_ma = -1e3*idrain
 echo "vds_peak_v = $&vds_peak_v"
 echo "gate_peak_v = $&gate_peak_v"

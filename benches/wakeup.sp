@@ -6,8 +6,8 @@ inswing wakeup: sequencer raises the enables, the amplifier runs, then shuts dow
 .param freq=915e6
 .param period=31.25n
 .param edge=200p
-* enable launched on the clock edge at 98.75 ns, withdrawn eight clocks later
-.param launch_on={5n+3*period}
+* enable launched on the clock edge at 67.5 ns, two clocks after reset release, withdrawn eight clocks later
+.param launch_on={5n+2*period}
 .param launch_off={launch_on+8*period}
 .csparam freq={freq}
 .csparam launch_on={launch_on}
@@ -32,7 +32,7 @@ Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd
 .control
 set num_threads=1
 save out drain vss enable
-tran 4p 500n 0 40p
+tran 4p 420n 0 40p
 
 * final power over the 20 cycles before enable is withdrawn
 let stop = launch_off
