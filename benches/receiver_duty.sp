@@ -4,6 +4,7 @@
 
 .param fc=915e6 amplitude=0.632
 .csparam vhalf={vdd/2}
+.csparam vdrv_half={vdrv/2}
 
 * supplies, the receiver alone on vdd
 vdd vdd 0 {vdd}
@@ -35,7 +36,7 @@ cwire_driver driver 0 5f $ estimated wire load
 
 .control
 set num_threads=1
-save v(out) i(vdd)
+save v(out) v(shifted) i(vdd)
 tran 2p 90n
 
 * whole cycles after settling
@@ -66,11 +67,40 @@ end
 
 meas tran supply_current avg i(vdd) from=$&first_rise to=$&last_rise
 
+* duty after the level shifter, over the same whole cycles
+let shifted_high = 0
+let shifted_ok = 1
+let shifted_first = -1
+let shifted_last = -1
+meas tran shifted_first when v(shifted)=vdrv_half rise=1 td=60n
+meas tran shifted_last when v(shifted)=vdrv_half rise=21 td=60n
+if shifted_first < 0 or shifted_last < 0
+  let shifted_ok = 0
+end
+let k = 1
+repeat 20
+  let shifted_rise = -1
+  let shifted_fall = -1
+  meas tran shifted_rise when v(shifted)=vdrv_half rise=$&k td=60n
+  meas tran shifted_fall when v(shifted)=vdrv_half fall=1 td=$&shifted_rise
+  if shifted_rise < 0 or shifted_fall < 0
+    let shifted_ok = 0
+  end
+  let shifted_high = shifted_high + shifted_fall - shifted_rise
+  let k = k + 1
+end
+
 if failed = 0
   let duty_pct = 100*high_time/(last_rise - first_rise)
   let current_ma = -1000*supply_current
   echo "duty_pct = $&duty_pct"
   echo "current_ma = $&current_ma"
+  if shifted_ok = 1
+    let shifted_duty_pct = 100*shifted_high/(shifted_last - shifted_first)
+    echo "shifted_duty_pct = $&shifted_duty_pct"
+  else
+    echo "receiver_duty: the level shifter output has fewer than 21 rising edges after 60 ns"
+  end
 else
   echo "receiver_duty: out has fewer than 21 rising edges after 60 ns"
 end

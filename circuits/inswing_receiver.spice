@@ -13,14 +13,19 @@ xcouple rf_in sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, passes about 
 xfeedback sense amp vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, loop crosses unity near 200 MHz at tt
 
 * self-biased inverter
-xbias_p amp sense vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt against nfet_01v8 at equal size keeps the trip point near vdd/2 over temperature
-xbias_n amp sense vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ about 0.45 mA at the trip point at tt
+xbias_p amp sense vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt keeps the trip point steady over temperature
+xbias_n amp sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ trip above vdd/2, so sense sits 30 to 45 mV below it under the carrier
 
 * squaring inverters
-xsquare_p square amp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ trip 70 to 110 mV above the bias point, so clock rests low
-xsquare_n square amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pull-down for the rest offset
-xclock_p clock square vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets out duty to 50 % at tt
-xclock_n clock square vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for the fan-out of the gate logic
+* A lost carrier leaves sense frozen near its level under the carrier, which is below the
+* trip point, so amp relaxes from above. The squarer trips below the bias point and the
+* chain inverts once more, so that state and the rest state both give out low.
+xsquare_p square amp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip 90 to 160 mV below the bias point, so square rests low
+xsquare_n square amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmid_p mid square vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets out duty to 50 % at tt
+xmid_n mid square vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclock_p clock mid vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclock_n clock mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for the fan-out of the gate logic
 xclock_clamp clock sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps clock low when the rail is off
 
 * carrier gate latches
@@ -71,8 +76,8 @@ xout_n out out_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * carrier gate, complement side
 * Only the enable_b pull-up is high-Vt, as it is the one device of this side that is off in power-down.
 xout_b_nor_p1 out_b_stack enable_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ static, wide to keep the stack fast
-xout_b_nor_p2 out_b_n square out_b_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ aligns the out_b fall with the out rise
-xout_b_nor_n1 out_b_n square vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sets out_b duty to 50 % at tt
+xout_b_nor_p2 out_b_n mid out_b_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ aligns the out_b fall with the out rise
+xout_b_nor_n1 out_b_n mid vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sets out_b duty to 50 % at tt
 xout_b_nor_n2 out_b_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 xout_b_p out_b out_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the level shifter input
 xout_b_n out_b out_b_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter input
@@ -81,6 +86,7 @@ xout_b_n out_b out_b_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 csense sense vss 5f $ estimated wire load
 camp amp vss 5f $ estimated wire load
 cclock clock vss 5f $ estimated wire load
+cmid mid vss 3f $ estimated wire load
 cout out vss 10f $ estimated wire load
 cout_b out_b vss 10f $ estimated wire load
 
