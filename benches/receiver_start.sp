@@ -38,7 +38,7 @@ cwire_quiet shifted_quiet 0 10f $ estimated wire load and driver input
 
 .control
 set num_threads=1
-save v(receiver_on) v(xdut_carrier.sense) v(xdut_quiet.sense) i(vdd_carrier) i(vdd_quiet)
+save v(receiver_on) v(xdut_carrier.sense) v(xdut_quiet.sense) v(out_quiet) i(vdd_carrier) i(vdd_quiet)
 tran 5p 250n
 
 let failed = 0
@@ -84,6 +84,13 @@ repeat 100
   let k = k + 1
 end
 
+* quiet receiver's out while both enables are high, which must stay low
+let quiet_out_max_v = 100
+meas tran quiet_out_max_v max v(out_quiet) from=40n to=130n
+if quiet_out_max_v > 99
+  let failed = 1
+end
+
 * power-down current, after the receivers were on, over whole carrier periods
 let leakage_start = 220n
 let leakage_stop = leakage_start + 27*period
@@ -111,6 +118,7 @@ if failed = 0
   echo "settle_carrier_ns = $&settle_carrier_ns"
   echo "settle_quiet_ns = $&settle_quiet_ns"
   echo "leakage_ua = $&leakage_ua"
+  echo "quiet_out_max_v = $&quiet_out_max_v"
 else
   echo "receiver_start: a measurement failed"
 end

@@ -14,12 +14,13 @@
 
 * Input buffers
 * Both edges start from the same first inverter, so the input slope moves rise and
-* fall alike. The pfets are hvt because they are off in power-down.
+* fall alike. The second pfet is hvt because it is off in power-down, and the first
+* is hvt as well so that each edge path holds one hvt rising edge over the corners.
 XMin_b_p in_b_local in vdd vdd sky130_fd_pr__pfet_01v8_hvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMin_b_n in_b_local in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin_p in_local in_b_local vdd vdd sky130_fd_pr__pfet_01v8_hvt W=12.5 L=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ sets the rise delay against the fall
 XMin_n in_local in_b_local vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdummy vss in_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loads the receiver's out_b like out
+XMdummy vss in_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in_b is not needed, this keeps a load on the receiver's out_b
 
 * Rising edge
 XMrise_in rise_mid in_local rise_foot vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58

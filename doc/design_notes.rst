@@ -152,3 +152,101 @@ Level shifter leaked in power-down
 
 An input inverter's pfet_01v8 at L 0.15 um, off in power-down, leaked
 0.47 uA at ff_hot. It is now a pfet_01v8_hvt, which leaks 1.8 nA.
+
+Level shifter latch too slow for 915 MHz
+----------------------------------------
+
+In the first cut latch_a got back to only 37 % of vdrv at tt and 17 % at
+ss_hot within a half period, so Mout_up never turned off and the output low
+level was the result of a fight (0.23 V at ss_hot, whole ``signoff run``).
+Wider cascodes, loads and output devices did not cure it in scratch runs of
+the shifter alone: every pull-down still fought a pull-up, latch_a reached at
+most 1.2 V at ss_hot, the rise edge stayed near 300 ps there, and the skew
+moved from 0 ps at tt to -67 ps at ss_hot. A thick pfet gives only about
+90 uA per um at ss_hot, so any node that must first be wrested from one is
+slow. The shifter now drives each output edge with its own pulse. A cascoded
+stack pulls a gate node low, one output device switches, and the new output
+level ends the pulse, so nothing fights. The ``level_shifter`` bench gives
+edges of 135 ps (rise) and 83 ps (fall) at tt and 194 ps and 116 ps at
+ss_hot, and a skew of -13.2 to +10.3 ps over the five corners.
+
+Level shifter output held high as vdd sagged
+--------------------------------------------
+
+Below about 1.45 V of vdd, with vdrv still up, the first cut's cascodes (gates
+at vdd) stopped pulling and its cross-coupled loads kept whatever state they
+had, so the output could stay high. The new shifter has a small state latch
+whose latch_a is pulled to vdrv by a 90 kohm res_high_po once neither side can
+pull, and latch_a then holds out low through Mhold_down. In the
+``level_shifter`` bench the output is below 0.1 mV 19 ns after vdd is lost at
+every corner. With vdd ramped to zero under a running clock, the output last
+rises at vdd 1.08 V at tt (0.99 V to 1.26 V over the corners) and ends low.
+
+Level shifter widened the receiver's pulses
+-------------------------------------------
+
+Fed by the receiver, the first cut widened the pulse by about 90 ps at ss_hot
+(whole ``signoff run``) and by 66 ps in a scratch run at ss_hot that fed one
+shifter from the receiver and one from kit inverters. Its rise was started by
+pull_a, gated directly by in, which responds near the nfet threshold, while its
+fall was started by an inverter that switches near vdd/2. Its delay therefore
+depended on the input slope. The bench's inv_2 behind 500 ohm gave a 263 ps
+rising edge against 111 ps falling at ss_hot, and the skew had been balanced
+on that input. The receiver's faster rising edge took 41 ps off the rise
+delay. Both edges of the new shifter start from one input inverter, and the
+bench drives it with inv_4, which is close to the receiver's output stage.
+Through the receiver the shifter now moves the duty by 1.5 points at tt and by
+0.2 to 2.1 points at the other corners (``shifted_duty_pct`` against
+``duty_pct`` in ``receiver_duty``).
+
+Pulse node shared its charge with the stack
+-------------------------------------------
+
+In the first arrangement of the pulsed shifter, the switch that ends each
+pulse sat at the top of its stack, next to rise_b. When it closed again, half
+a period later, rise_b shared its charge with the stack that the pulse had
+discharged and fell to between 1.8 V and 2.5 V, so Mout_up stayed partly on
+and the output low level rose to 0.32 V (scratch run at ff_hot). The switch
+is now at the foot of the stack. The stack then recharges while the reset
+pfet is holding rise_b, and only the foot node is discharged when the switch
+closes.
+
+Pulsed shifter output floated past the rails
+--------------------------------------------
+
+With 1 um keepers the output sat about 0.14 V above vdrv and 0.1 V below
+ground between pulses at tt (``level_shifter`` bench, means over the middle of
+each half period). Once a pulse ends, rise_b or fall returns through the
+gate-drain capacitance of Mout_up or Mout_down and pushes the output past the
+rail. The keepers are now 2 um, and the bench reports the lowest value of the
+high half and the highest value of the low half, 3.333 V and -0.015 V at tt.
+
+Level shifter leaked through an input pfet
+------------------------------------------
+
+The 12.5 um pfet_01v8 of the second input inverter, off in power-down, leaked
+2.8 uA at ff_hot (scratch run of the shifter held in power-down). Both input
+pfets are now pfet_01v8_hvt, and the shifter's leakage at ff_hot is 0.010 uA.
+The first inverter's pfet is only hvt so that each edge path holds one hvt
+rising edge and the skew tracks over the corners.
+
+Receiver's last pulse set by where its input froze
+--------------------------------------------------
+
+When the carrier stops, sense keeps the level it had under the carrier and
+relaxes to the trip point with the loop's time constant, about 0.4 ns. Under
+the carrier that level sat 14 mV to 56 mV below the trip point (tt to ss_cold,
+scratch runs of the receiver alone), because amp rises more slowly than it
+falls. The first cut's squarer tripped 60 mV to 80 mV above the bias point, so
+amp stayed above it until sense had crept to within a few millivolts of the
+trip point. The last pulse lasted about 0.7 ns at tt and 1.5 ns to 1.9 ns at
+ss_cold in those runs. A pull-up on sense that lifted its level under the
+carrier above the trip point helped only at about +75 mV, which cost 6 points
+of duty. We turned the offset round instead. The squarer now trips 90 mV to
+160 mV below the bias point and one more inverter keeps out low at rest, so a
+sense that freezes below the trip point leaves out low, and the last pulse is
+the last ordinary half cycle. The bias nfet went from 16 um to 8 um, which puts
+the trip point above vdd/2 and keeps sense 29 mV to 45 mV below it under the
+carrier at every corner. ``carrier_loss`` at ss_cold and 2.0 V now gives a
+last pulse of 0.573 ns against 0.573 ns before it and a peak drain voltage of
+3.77 V (5.94 V in the first cut).
