@@ -74,7 +74,7 @@ Cwire_out_sag out_sag 0 15f
 .control
 set num_threads=1
 save v(in) v(out) i(Vdd) i(Vdrv) i(Vdd_pd) i(Vdrv_pd) v(out_loss) v(out_sag) v(vdd_sag)
-tran 1p 31n
+tran 2p 31n
 
 * Measurement windows
 * The figures are taken on the seventh cycle, where the outputs have settled;

@@ -250,3 +250,17 @@ the trip point above vdd/2 and keeps sense 29 mV to 45 mV below it under the
 carrier at every corner. ``carrier_loss`` at ss_cold and 2.0 V now gives a
 last pulse of 0.573 ns against 0.573 ns before it and a peak drain voltage of
 3.77 V (5.94 V in the first cut).
+
+Driver narrowing left a runt at ss_hot
+--------------------------------------
+
+With the new receiver and shifter the driver's input carries a duty of about
+52 % at ss_hot, where the first cut delivered about 59 %. The driver's first
+carrier gate narrows the pulse by a fixed delay, about 300 ps at ss_hot
+(in_late behind in_sharp), so the two overlap for only about 200 ps, gated_b
+falls to 0.38 V instead of ground, and no pulse reaches the switch. ``pa``
+gives an on-time of 0 % and -53.7 dBm at ss_hot, against 38.3 % to 44.8 %
+and 14.5 dBm to 17.6 dBm at the other four corners (schematic). The fixed
+narrowing was set against the first cut's widened pulses. It goes once the
+on-time loop sets the narrowing, and until then the whole chain stops at
+ss_hot.
