@@ -5,7 +5,7 @@
 * carrier chain
 Xreceiver rf_in carrier carrier_b receiver_on shifter_on vdd vss_rx inswing_receiver
 Xshifter carrier carrier_b shifted vdd vdrv vss inswing_level_shifter
-Xdriver shifted driver_on hold driven vdrv vss inswing_driver
+Xdriver shifted driver_on hold gate driven vdrv vss inswing_driver
 Xclamp clamp_off gate hold vdrv vss inswing_clamp
 Xcore driven gate drain vdrv vss inswing_core
 

@@ -1,6 +1,6 @@
-* Tapered driver with its two whole-pulse carrier gates
+* Tapered driver with its two whole-pulse carrier gates, on-phase timer and on-time limit
 
-.subckt inswing_driver in driver_on hold out vdrv vss
+.subckt inswing_driver in driver_on hold sense out vdrv vss
 
 * fail-safe enable, high through 200 kohm unless driver_on is driven
 XRFS vdrv enable_b vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm, 16 uA only while enabled
@@ -9,10 +9,10 @@ XMEP enable enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1 as=1 
 XMEN enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * carrier squared, and inverted for the latch clocks
-XMIP in_b in vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ pfet three times the nfet in every stage, so edges match and duty is kept
+XMIP in_b in vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ the level shifter's load, unchanged
 XMIN in_b in vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMSP in_sharp in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=36 L=0.5 nf=2 ad=7.83 as=7.83 pd=55.2 ps=55.2
-XMSN in_sharp in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMSP in_sharp in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSN in_sharp in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first carrier gate: latch open while the carrier is low
 XMT1N first_store in_b enable vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -24,23 +24,30 @@ XMK1N first_store first_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 a
 XMO1P first_open first_open_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMO1N first_open first_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
-* delayed carrier, held low while the first gate is closed
-XMD1AP in_delay in_sharp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=6.52 as=6.52 pd=46.2 ps=46.2 $ this stage sets the narrowing
-XMD1BP in_delay first_open vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=6.52 as=6.52 pd=46.2 ps=46.2
-XMD1AN in_delay in_sharp delay_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
-XMD1BN delay_stack first_open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=4.35 as=4.35 pd=31.2 ps=31.2
-XMD2P in_late in_delay vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
-XMD2N in_late in_delay vss vss sky130_fd_pr__nfet_g5v0d10v5 W=17 L=0.5 nf=2 ad=3.7 as=3.7 pd=26.7 ps=26.7
+* on-phase timer: a ramp charged from the carrier's rising edge at a current set by the on-time loop
+XMDC ramp_top control vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ far above threshold over the loop's range, so the on-phase follows control smoothly
+XMDS ramp in_b ramp_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDR ramp in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the ramp in each low phase
+XCD ramp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMTVP timer_live ramp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTVN timer_live ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ low threshold, so the early and steady part of the ramp sets the time
 
-* nand2 of carrier and delayed carrier: narrows the on-phase by the delay
-XMA1P gated_b in_sharp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=38 L=0.5 nf=2 ad=8.26 as=8.26 pd=58.2 ps=58.2
-XMA2P gated_b in_late vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=38 L=0.5 nf=2 ad=8.26 as=8.26 pd=58.2 ps=58.2
-XMA1N gated_b in_late stack_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 nf=2 ad=5.44 as=5.44 pd=38.7 ps=38.7 $ latest input nearest the output
-XMA2N stack_1 in_sharp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 nf=2 ad=5.44 as=5.44 pd=38.7 ps=38.7
+* nand3 of carrier, first gate and timer: the on-phase ends when the timer runs out
+XMA1P gated_b in_sharp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA2P gated_b first_open vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA3P gated_b timer_live vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA1N gated_b in_sharp stack_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ starting input nearest the output
+XMA2N stack_1 timer_live stack_2 vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMA3N stack_2 first_open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pre-stage
-XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=45 L=0.5 nf=4 ad=8.16 as=8.16 pd=58.6 ps=58.6
-XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15 L=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6
+* on-time limit: expiry falls while the carrier is high and is restored as soon as it falls
+XMXP expiry carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores expiry within the low phase
+XMXN expiry carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ with the MIM sets the limit
+XCX expiry vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XMYP expired expiry vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMYN expired expiry vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold, and hold delayed through a 100 kohm and 50 fF RC for the forced clear
 XMH1P hold_b hold vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -57,33 +64,39 @@ XMR1N release hold vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0
 XMR2N release hold_late vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * second carrier gate: latch open while the carrier is low, cleared by the delayed hold
-XMT2N last_store carrier_b release vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMT2P last_store carrier release vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMT2N last_store gated_b release vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2P last_store carrier release vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ loads within a short low phase against the keeper
 XMCL last_store hold_late vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=1 as=1 pd=5 ps=5 $ overrides the keeper with the carrier stuck high
 XMQ2P last_open_b last_store vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMQ2N last_open_b last_store vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0.25 pd=2 ps=2
 XMK2P last_store last_open_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.21 as=0.21 pd=1.8 ps=1.8 $ weak keeper
 XMK2N last_store last_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.21 as=0.21 pd=1.8 ps=1.8
-XMO2P last_open last_open_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=1 as=1 pd=5 ps=5
-XMO2N last_open last_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMCBP carrier_b carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMCBN carrier_b carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
-* nand2 of carrier and second gate
-XMG1P last_b carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=70 L=0.5 nf=7 ad=11.6 as=11.6 pd=84.1 ps=84.1
-XMG2P last_b last_open vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=70 L=0.5 nf=7 ad=11.6 as=11.6 pd=84.1 ps=84.1
-XMG1N last_b carrier stack_3 vss sky130_fd_pr__nfet_g5v0d10v5 W=45 L=0.5 nf=4 ad=8.16 as=8.16 pd=58.6 ps=58.6 $ two in series
-XMG2N stack_3 last_open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=45 L=0.5 nf=4 ad=8.16 as=8.16 pd=58.6 ps=58.6
+* pass while the last gate is open and the limit has not run out
+XMS1P pass_top last_open_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMS2P pass expired pass_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMS1N pass last_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2N pass expired vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* nand2 of carrier and pass: the last carrier gate
+XMG1P last_b carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMG2P last_b pass vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMG1N last_b carrier stack_3 vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ starting input nearest the output
+XMG2N stack_3 pass vss vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * taper into the core's last stage
-XMEP1 last last_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=105 L=0.5 nf=10 ad=16.75 as=16.75 pd=121.3 ps=121.3
-XMEN1 last last_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=35 L=0.5 nf=2 ad=7.61 as=7.61 pd=53.7 ps=53.7
-XMFP out last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=300 L=0.5 nf=30 ad=44.95 as=44.95 pd=327.4 ps=327.4
-XMFN out last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=15.95 as=15.95 pd=115.8 ps=115.8
+XMEP1 last last_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=21 L=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 m=4
+XMEN1 last last_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=28 L=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMFP out last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 $ fan-out about 3 into the core's last stage
+XMFN out last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
+
+* on-time loop
+Xloop sense hold_b enable enable_b control vdrv vss inswing_on_time
 
 * estimated wire loads
 Cw_carrier carrier vss 10f
 Cw_last last vss 20f
 Cw_out out vss 40f
+Cw_sense sense vss 10f
 
 .ends inswing_driver

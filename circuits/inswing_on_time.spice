@@ -1,0 +1,73 @@
+* On-time loop: the switch gate averaged and held at a share of vdrv
+
+.subckt inswing_on_time sense hold_b enable enable_b control vdrv vss
+
+* reference, on only while enabled
+XMDT divider_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRDA divider_top reference vss sky130_fd_pr__res_high_po W=1.41 L=118
+XRDB reference vss vss sky130_fd_pr__res_high_po W=1.41 L=62.9 $ with XRDA and XMDT 34.5 % of vdrv
+XCRF reference vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* gate average, tied to the reference while the loop is frozen
+XRF sense filter_in vss sky130_fd_pr__res_high_po W=0.35 L=54 $ 50 kohm, with 200 fF an average over 11 ns
+XMFI filter_in run average vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCF average vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XMFT average frozen reference vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail bias, about 20 uA
+XMBP bias bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB bias bias_foot vss sky130_fd_pr__res_high_po W=0.35 L=108 $ 100 kohm
+XMBS bias_foot enable vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* transconductor, degenerated for a wide input range; its tail is off while frozen, so the integrator holds
+XMTL tail_source bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS tail frozen tail_source vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSA tail source_a vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm
+XRSB tail source_b vss sky130_fd_pr__res_high_po W=0.35 L=20
+XMPA mirror reference source_a source_a sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ own well, for headroom at 3.0 V
+XMPB control average source_b source_b sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* integrator, with a zero on the average's pole
+XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=17 $ 18 kohm
+XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 $ 0.7 pF
+XMPS integrator started_b preset vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preset: a replica of the timer's current source, at an eighth of its current
+XMPE preset_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD preset preset preset_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2.25 L=1.2 ad=0.652 as=0.652 pd=5.08 ps=5.08
+XRP preset vss vss sky130_fd_pr__res_high_po W=0.35 L=108
+
+* pulse detector: quiet rises within a few ns once no pulse reaches the gate
+XRQ vdrv quiet vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm
+XMQ quiet sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XCQ quiet vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMSP seen quiet vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMSN seen quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* started latch: set by the first pulse, cleared in power-down
+XMLA1P started_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLA2P started started_b started_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLA1N started enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMLA2N started started_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMLB1P started_b_top seen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLB2P started_b started started_b_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLB1N started_b seen vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMLB2N started_b started vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* run once started, with pulses seen and hold released
+XMR1P frozen seen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR2P frozen hold_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR3P frozen started vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1N frozen seen run_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR2N run_1 hold_b run_2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR3N run_2 started vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRIP run frozen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRIN run frozen vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* estimated wire loads
+Cw_control control vss 5f
+Cw_average average vss 3f
+
+.ends inswing_on_time
