@@ -30,8 +30,8 @@ XMNA mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.1
 XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator, with a zero on the average's pole
-XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=17 $ 18 kohm
-XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 $ 0.7 pF
+XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=20.5 $ with XCI a zero a little below the average's pole
+XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5
 XMPS integrator started_b preset vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset: a replica of the timer's current source, at an eighth of its current
