@@ -25,7 +25,8 @@ XMO1P first_open first_open_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 a
 XMO1N first_open first_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * on-phase timer: a ramp charged from the carrier's rising edge at a current set by the on-time loop
-XMDC ramp_top control vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=18 L=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ far above threshold over the loop's range, so the on-phase follows control smoothly
+XMDC ramp_top control vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=6.3 L=1.2 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ far above threshold over the loop's range, so the on-phase follows control smoothly
+XMDF ramp_top floor vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=11.7 L=1.2 ad=3.393 as=3.393 pd=23.98 ps=23.98 $ a fixed share of the preset current, so the longest on-phase stays short of the limit
 XMDS ramp in_b ramp_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDR ramp in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the ramp in each low phase
 XCD ramp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
@@ -43,7 +44,7 @@ XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 a
 XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * on-time limit: expiry falls while the carrier is high and is restored as soon as it falls
-XMXP expiry carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores expiry within the low phase
+XMXP expiry carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ restores expiry within a short low phase
 XMXN expiry carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.1 L=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ with the MIM sets the limit
 XCX expiry vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMYP expired expiry vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -91,7 +92,7 @@ XMFP out last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 
 XMFN out last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 
 * on-time loop
-Xloop sense hold_b enable enable_b control vdrv vss inswing_on_time
+Xloop sense in_sharp in_b hold_b enable enable_b control floor vdrv vss inswing_on_time
 
 * estimated wire loads
 Cw_carrier carrier vss 10f

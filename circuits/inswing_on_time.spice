@@ -1,6 +1,6 @@
 * On-time loop: the switch gate averaged and held at a share of vdrv
 
-.subckt inswing_on_time sense hold_b enable enable_b control vdrv vss
+.subckt inswing_on_time sense carrier carrier_b hold_b enable enable_b control floor vdrv vss
 
 * reference, on only while enabled
 XMDT divider_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -30,33 +30,47 @@ XMNA mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.1
 XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator, with a zero on the average's pole
-XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=20.5 $ with XCI a zero a little below the average's pole
-XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=21.5 L=21.5
-XMPS integrator started_b preset vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=45 $ with XCI a zero a little below the average's pole
+XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
+XMPS integrator started_b floor vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preset: a replica of the timer's current source, at an eighth of its current
 XMPE preset_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD preset preset preset_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2.25 L=1.2 ad=0.652 as=0.652 pd=5.08 ps=5.08
-XRP preset vss vss sky130_fd_pr__res_high_po W=0.35 L=108
+XMPD floor floor preset_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2.25 L=1.2 ad=0.652 as=0.652 pd=5.08 ps=5.08
+XRP floor vss vss sky130_fd_pr__res_high_po W=0.35 L=57
 
-* pulse detector: quiet rises within a few ns once no pulse reaches the gate
-XRQ vdrv quiet vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm
-XMQ quiet sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XCQ quiet vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-XMSP seen quiet vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMSN seen quiet vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* carrier detector: each quiet node rises within a few ns once its phase of the carrier stops coming,
+* so a carrier stuck at either level counts as lost
+XRQH vdrv quiet_high vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm
+XMQH quiet_high carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XCQH quiet_high vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XRQL vdrv quiet_low vss sky130_fd_pr__res_high_po W=0.35 L=215
+XMQL quiet_low carrier_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XCQL quiet_low vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMSP1 seen_top quiet_high vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMSP2 seen quiet_low seen_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMSN1 seen quiet_high vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMSN2 seen quiet_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* started latch: set by the first pulse, cleared in power-down
+* started latch: set by the carrier once the preset has had 11 ns to settle, cleared in power-down
+XREL enable enable_rc vss sky130_fd_pr__res_high_po W=0.35 L=108 $ 100 kohm
+XCEL enable_rc vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ with XREL 16 ns, so set 11 ns after enable
+XMEL1P enable_late_b enable_rc vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMEL1N enable_late_b enable_rc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMEL2P enable_late enable_late_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMEL2N enable_late enable_late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMLA1P started_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMLA2P started started_b started_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMLA1N started enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMLA2N started started_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMLB1P started_b_top seen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLB3P started_b_top enable_late vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMLB2P started_b started started_b_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMLB1N started_b seen vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMLB1N started_b seen set_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMLB3N set_stack enable_late vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMLB2N started_b started vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* run once started, with pulses seen and hold released
+* run once started, with the carrier seen and hold released
 XMR1P frozen seen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMR2P frozen hold_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMR3P frozen started vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
