@@ -43,6 +43,12 @@ XMA3N stack_2 first_open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48
 XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* cut: high while the carrier is high but the timer has run out, so the timer, not the carrier, ended the on-phase
+XMU1P cut_top in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2P cut timer_live cut_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU1N cut in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMU2N cut timer_live vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
 * on-time limit: expiry falls while the carrier is high and is restored as soon as it falls
 XMXP expiry carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ restores expiry within a short low phase
 XMXN expiry carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.1 L=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ with the MIM sets the limit
@@ -92,7 +98,7 @@ XMFP out last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 
 XMFN out last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 
 * on-time loop
-Xloop sense in_sharp in_b hold_b enable enable_b control floor vdrv vss inswing_on_time
+Xloop sense in_sharp in_b cut hold_b last_open_b enable enable_b control floor vdrv vss inswing_on_time
 
 * estimated wire loads
 Cw_carrier carrier vss 10f

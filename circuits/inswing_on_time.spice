@@ -1,11 +1,12 @@
 * On-time loop: the switch gate averaged and held at a share of vdrv
 
-.subckt inswing_on_time sense carrier carrier_b hold_b enable enable_b control floor vdrv vss
+.subckt inswing_on_time sense carrier carrier_b cut hold_b closed enable enable_b control floor vdrv vss
 
-* reference, on only while enabled
+* reference and start taps, on only while enabled
 XMDT divider_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRDA divider_top reference vss sky130_fd_pr__res_high_po W=1.41 L=118
-XRDB reference vss vss sky130_fd_pr__res_high_po W=1.41 L=62.9 $ with XRDA and XMDT 34.5 % of vdrv
+XRDB reference start vss sky130_fd_pr__res_high_po W=1.41 L=3.5 $ with XRDA and XMDT 34.5 % of vdrv at the reference
+XRDC start vss vss sky130_fd_pr__res_high_po W=1.41 L=58.4 $ and 33 % at the start tap
 XCRF reference vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * gate average, tied to the reference while the loop is frozen
@@ -32,27 +33,37 @@ XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.
 * integrator, with a zero on the average's pole
 XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=45 $ with XCI a zero a little below the average's pole
 XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
-XMPS integrator started_b floor vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPS integrator started_b start vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds control below its settled value, on the short side, until the loop starts
 
-* preset: a replica of the timer's current source, at an eighth of its current
+* windup guard: while running, a few cycles without a cut pull the integrator down faster than
+* the transconductor can raise it, so the loop never asks for an on-phase that the carrier would end
+XMAW1 integrator quiet_cut guard vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=2.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMAW2 guard run vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* floor bias: a replica of the timer's current source
 XMPE preset_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD floor floor preset_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2.25 L=1.2 ad=0.652 as=0.652 pd=5.08 ps=5.08
 XRP floor vss vss sky130_fd_pr__res_high_po W=0.35 L=57
+XCFL floor vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ absorbs the kick from the timer's switching
 
 * carrier detector: each quiet node rises within a few ns once its phase of the carrier stops coming,
-* so a carrier stuck at either level counts as lost
-XRQH vdrv quiet_high vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm
+* so a carrier stuck at either level counts as lost; its supply is switched because the carrier rests low
+XMQE quiet_supply enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRQH quiet_supply quiet_high vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm
 XMQH quiet_high carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XCQH quiet_high vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-XRQL vdrv quiet_low vss sky130_fd_pr__res_high_po W=0.35 L=215
+XRQL quiet_supply quiet_low vss sky130_fd_pr__res_high_po W=0.35 L=215
 XMQL quiet_low carrier_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XCQL quiet_low vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XRQC quiet_supply quiet_cut vss sky130_fd_pr__res_high_po W=0.35 L=215
+XMQC quiet_cut cut vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCQC quiet_cut vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XMSP1 seen_top quiet_high vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMSP2 seen quiet_low seen_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMSN1 seen quiet_high vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMSN2 seen quiet_low vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* started latch: set by the carrier once the preset has had 11 ns to settle, cleared in power-down
+* started latch: set by the carrier once the floor bias has had 11 ns to settle, cleared in power-down
 XREL enable enable_rc vss sky130_fd_pr__res_high_po W=0.35 L=108 $ 100 kohm
 XCEL enable_rc vss sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ with XREL 16 ns, so set 11 ns after enable
 XMEL1P enable_late_b enable_rc vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -70,13 +81,17 @@ XMLB1N started_b seen set_stack vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=
 XMLB3N set_stack enable_late vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMLB2N started_b started vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* run once started, with the carrier seen and hold released
+* run once started, with the carrier seen, hold released and the last gate open
+XMOP open closed vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMON open closed vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMR1P frozen seen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMR2P frozen hold_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMR3P frozen started vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMR1N frozen seen run_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR2N run_1 hold_b run_2 vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMR3N run_2 started vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR4P frozen open vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMR1N frozen seen run_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2N run_1 hold_b run_2 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR3N run_2 started run_3 vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4N run_3 open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRIP run frozen vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRIN run frozen vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
