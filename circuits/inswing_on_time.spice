@@ -4,13 +4,19 @@
 
 * reference and start taps, on only while enabled
 XMDT divider_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRDA divider_top reference vss sky130_fd_pr__res_high_po W=1.41 L=118
-XRDB reference start vss sky130_fd_pr__res_high_po W=1.41 L=3.5 $ with XRDA and XMDT 34.5 % of vdrv at the reference
-XRDC start vss vss sky130_fd_pr__res_high_po W=1.41 L=58.4 $ and 33 % at the start tap
+XRDA divider_top reference vss sky130_fd_pr__res_high_po W=1.41 L=102
+XRDB reference start vss sky130_fd_pr__res_high_po W=1.41 L=8.7 $ with XRDA and XMDT 37.8 % of vdrv at the reference
+XRDC start vss vss sky130_fd_pr__res_high_po W=1.41 L=53.2 $ and 32 % at the start tap
 XCRF reference vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* gate average, tied to the reference while the loop is frozen
-XRF sense filter_in vss sky130_fd_pr__res_high_po W=0.35 L=54 $ 50 kohm, with 200 fF an average over 11 ns
+* gate sliced near the switch's turn-on level, so the average follows the on-time at 1 V, not the gate's edges
+XMG1P sense_b sense vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4.8 L=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMG1N sense_b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ strong pull-down puts the threshold near 1 V
+XMG2P sliced sense_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMG2N sliced sense_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* on-time average, tied to the reference while the loop is frozen
+XRF sliced filter_in vss sky130_fd_pr__res_high_po W=0.35 L=54 $ 50 kohm, with 200 fF an average over 11 ns
 XMFI filter_in run average vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCF average vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMFT average frozen reference vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
