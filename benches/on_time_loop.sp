@@ -1,11 +1,11 @@
-inswing on_time_loop: loop gain of the on-time loop, from a step injected at its sense input
+inswing on_time_loop: loop gain of the on-time loop, from a step of its reference
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/inswing_network.spice
 
 .param freq=915e6
 .param edge=150p
-.param step=50m
+.param step=5u
 * loop settled by 110 ns; step at 115 ns; response recorded to 265 ns
 .param record_start=110n
 .param step_time=115n
@@ -35,37 +35,37 @@ Renable enable_source enable 1k
 Xbuf_enable enable 0 0 vdd vdd enables sky130_fd_sc_hd__buf_2
 
 * driver, clamp and core as in the analog top, with its vdrv decoupling
-Xdriver carrier enables hold sense driven vdrv vss inswing_driver
+Xdriver carrier enables hold gate driven vdrv vss inswing_driver
 Xclamp enables gate hold vdrv vss inswing_clamp
 Xcore driven gate drain vdrv vss inswing_core
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 Cw_hold hold vss 20f
 
-* Middlebrook voltage injection between the switch gate (driven by the last stage, a few ohms)
-* and the loop's sense input (50 kohm of filter and small gates), where the injected voltage
-* sees a low source and a high load impedance
-Vinject sense gate pwl(0 0 {step_time} 0 {step_time+100p} {step})
+* The loop compares the gate's sliced average with its reference in one differential pair, so a
+* small step of the reference, applied as a current into the divider tap, enters at the loop's
+* summing point. With both inputs recorded, T = average/(reference - average) at each frequency.
+Istep 0 xdriver.xloop.reference pwl(0 0 {step_time} 0 {step_time+100p} {step})
 
-* measurement low-pass, three poles at 100 MHz, the same on the return and on the injection;
-* it removes the carrier before the transforms and cancels in their ratio
-Ereturn return 0 gate vss 1
-Rreturn_1 return return_1 1k
-Creturn_1 return_1 0 1.59p
-Rreturn_2 return_1 return_2 1k
-Creturn_2 return_2 0 1.59p
-Rreturn_3 return_2 return_3 1k
-Creturn_3 return_3 0 1.59p
-Einjected injected 0 sense gate 1
-Rinjected_1 injected injected_1 1k
-Cinjected_1 injected_1 0 1.59p
-Rinjected_2 injected_1 injected_2 1k
-Cinjected_2 injected_2 0 1.59p
-Rinjected_3 injected_2 injected_3 1k
-Cinjected_3 injected_3 0 1.59p
+* measurement low-pass, three poles at 100 MHz, the same on both inputs;
+* it removes the carrier ripple before the transforms and cancels in their ratio
+Eaverage average 0 xdriver.xloop.average vss 1
+Raverage_1 average average_1 1k
+Caverage_1 average_1 0 1.59p
+Raverage_2 average_1 average_2 1k
+Caverage_2 average_2 0 1.59p
+Raverage_3 average_2 average_3 1k
+Caverage_3 average_3 0 1.59p
+Ereference reference 0 xdriver.xloop.reference vss 1
+Rreference_1 reference reference_1 1k
+Creference_1 reference_1 0 1.59p
+Rreference_2 reference_1 reference_2 1k
+Creference_2 reference_2 0 1.59p
+Rreference_3 reference_2 reference_3 1k
+Creference_3 reference_3 0 1.59p
 
 .control
 set num_threads=1
-save gate vss return_3 injected_3 xdriver.control
+save gate vss average_3 reference_3
 tran 4p 265n 0 20p
 
 * on-time before the step, over the last 20 whole cycles
@@ -78,11 +78,10 @@ let on_time_pct = 100*on_share
 * Both filtered signals are flat before the step and settle again by record_stop, so the
 * transform of each derivative is x(stop) e^(-j w T) - x(start) + j w (integral of x e^(-j w t)),
 * with t and the record length T counted from record_start.
-* T = -return/(return + injected), Middlebrook's voltage-injection loop gain.
-meas tran return_start find v(return_3) at=$&record_start
-meas tran return_stop find v(return_3) at=$&record_stop
-meas tran injected_start find v(injected_3) at=$&record_start
-meas tran injected_stop find v(injected_3) at=$&record_stop
+meas tran return_start find v(average_3) at=$&record_start
+meas tran return_stop find v(average_3) at=$&record_stop
+meas tran injected_start find v(reference_3) at=$&record_start
+meas tran injected_stop find v(reference_3) at=$&record_stop
 let record = record_stop - record_start
 
 let points = 49
@@ -95,10 +94,10 @@ while index < points
   let w = 2*pi*f
   let cosine = cos(w*(time - record_start))
   let sine = sin(w*(time - record_start))
-  let return_cos = v(return_3)*cosine
-  let return_sin = v(return_3)*sine
-  let injected_cos = v(injected_3)*cosine
-  let injected_sin = v(injected_3)*sine
+  let return_cos = v(average_3)*cosine
+  let return_sin = v(average_3)*sine
+  let injected_cos = v(reference_3)*cosine
+  let injected_sin = v(reference_3)*sine
   meas tran rc integ return_cos from=$&record_start to=$&record_stop
   meas tran rs integ return_sin from=$&record_start to=$&record_stop
   meas tran ic integ injected_cos from=$&record_start to=$&record_stop
@@ -107,11 +106,11 @@ while index < points
   let return_im = w*rc - return_stop*sin(w*record)
   let injected_re = injected_stop*cos(w*record) - injected_start + w*is
   let injected_im = w*ic - injected_stop*sin(w*record)
-  let sum_re = return_re + injected_re
-  let sum_im = return_im + injected_im
-  let sum_sq = sum_re^2 + sum_im^2
-  let gain_re = -(return_re*sum_re + return_im*sum_im)/sum_sq
-  let gain_im = -(return_im*sum_re - return_re*sum_im)/sum_sq
+  let error_re = injected_re - return_re
+  let error_im = injected_im - return_im
+  let error_sq = error_re^2 + error_im^2
+  let gain_re = (return_re*error_re + return_im*error_im)/error_sq
+  let gain_im = (return_im*error_re - return_re*error_im)/error_sq
   let frequencies[index] = f
   let magnitudes[index] = sqrt(gain_re^2 + gain_im^2)
   let phases[index] = 180/pi*ph(gain_re + j(gain_im))
