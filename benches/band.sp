@@ -26,7 +26,7 @@ while index < 3
   let freq = frequencies[index]
   alterparam freq = $&freq
   reset
-  tran 4p 120n 80n
+  tran 4p 120n 80n 20p
 
 * last 20 whole cycles
   let stop = 120e-9

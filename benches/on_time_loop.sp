@@ -1,10 +1,8 @@
 inswing on_time_loop: loop gain of the on-time loop, from a step of its reference
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/inswing_network.spice
+.include $ROOT/benches/board.inc
 
 .param freq=915e6
-.param edge=150p
 .param step=5u
 * loop settled by 110 ns; step at 115 ns; response recorded to 265 ns
 .param record_start=110n
@@ -16,46 +14,31 @@ inswing on_time_loop: loop gain of the on-time loop, from a step of its referenc
 .csparam record_stop={record_stop}
 .csparam driver_supply={vdrv}
 
-* board supplies and network
+* board supplies
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
-Xboard drain rf_in vdd vdrv vss vss_rx rf_in vdd_board vdrv_board vdrain_board out inswing_network
-Rrf_in rf_in 0 50
-Rvss_rx vss_rx 0 1
 
-* carrier at the driver input, vdrv swing, through about the level shifter's output resistance
-Vcarrier carrier_source 0 pulse(0 {vdrv} 2n {edge} {edge} {0.5/freq-edge} {1/freq})
-Rcarrier carrier_source carrier 300
-Cw_carrier carrier vss 15f
+* the whole chain from the 0 dBm carrier, so the driver sees the receiver's and shifter's duty
+.include $ROOT/benches/carrier.inc
 
-* driver_on and clamp_off from a kit buffer, raised at 1 ns
+* enables through kit buffers, raised at 1 ns
 Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
-Renable enable_source enable 1k
-Xbuf_enable enable 0 0 vdd vdd enables sky130_fd_sc_hd__buf_2
-
-* driver, clamp and core as in the analog top, with its vdrv decoupling
-Xdriver carrier enables hold gate driven vdrv vss inswing_driver
-Xclamp enables gate hold vdrv vss inswing_clamp
-Xcore driven gate drain vdrv vss inswing_core
-XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
-Cw_hold hold vss 20f
+.include $ROOT/benches/enables.inc
 
 * The loop compares the gate's sliced average with its reference in one differential pair, so a
 * small step of the reference, applied as a current into the divider tap, enters at the loop's
 * summing point. With both inputs recorded, T = average/(reference - average) at each frequency.
-Istep 0 xdriver.xloop.reference pwl(0 0 {step_time} 0 {step_time+100p} {step})
+Istep 0 xpa.xdriver.xloop.reference pwl(0 0 {step_time} 0 {step_time+100p} {step})
 
 * measurement low-pass, three poles at 100 MHz, the same on both inputs;
 * it removes the carrier ripple before the transforms and cancels in their ratio
-Eaverage average 0 xdriver.xloop.average vss 1
+Eaverage average 0 xpa.xdriver.xloop.average vss 1
 Raverage_1 average average_1 1k
 Caverage_1 average_1 0 1.59p
 Raverage_2 average_1 average_2 1k
 Caverage_2 average_2 0 1.59p
 Raverage_3 average_2 average_3 1k
 Caverage_3 average_3 0 1.59p
-Ereference reference 0 xdriver.xloop.reference vss 1
+Ereference reference 0 xpa.xdriver.xloop.reference vss 1
 Rreference_1 reference reference_1 1k
 Creference_1 reference_1 0 1.59p
 Rreference_2 reference_1 reference_2 1k
@@ -65,11 +48,11 @@ Creference_3 reference_3 0 1.59p
 
 .control
 set num_threads=1
-save gate vss average_3 reference_3
+save xpa.gate vss average_3 reference_3
 tran 4p 265n 0 20p
 
 * on-time before the step, over the last 20 whole cycles
-let vgs = v(gate) - v(vss)
+let vgs = v(xpa.gate) - v(vss)
 let on = vgs gt 1.0
 let settle_start = record_start - 20/freq
 meas tran on_share avg on from=$&settle_start to=$&record_start

@@ -22,7 +22,7 @@ Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 .control
 set num_threads=1
 save out drain vss vdrv xpa.gate i(Vvdd) i(Vvdrv) i(Vvdrain)
-tran 4p 120n 80n
+tran 4p 120n 80n 20p
 
 * last 20 whole cycles
 let stop = 120e-9

@@ -28,13 +28,13 @@ Xbuf_clamp clamp_q vss vss vdd vdd clamp_off sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save i(Vvdd) i(Vvdrv) i(Vvdrain) xpa.gate vss
-tran 20p 1u 0 200p
+tran 20p 0.7u 0 200p
 
-meas tran idd avg i(Vvdd) from=0.5u to=1u
-meas tran idrv avg i(Vvdrv) from=0.5u to=1u
-meas tran idrain avg i(Vvdrain) from=0.5u to=1u
+meas tran idd avg i(Vvdd) from=0.45u to=0.7u
+meas tran idrv avg i(Vvdrv) from=0.45u to=0.7u
+meas tran idrain avg i(Vvdrain) from=0.45u to=0.7u
 let gate = v(xpa.gate) - v(vss)
-meas tran gate_peak_v max gate from=0.5u to=1u
+meas tran gate_peak_v max gate from=0.45u to=0.7u
 let core_ua = -1e6*idd
 let driver_ua = -1e6*idrv
 let drain_ua = -1e6*idrain

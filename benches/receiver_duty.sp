@@ -37,7 +37,7 @@ cwire_driver driver 0 5f $ estimated wire load
 .control
 set num_threads=1
 save v(out) v(shifted) i(vdd)
-tran 2p 90n
+tran 2p 90n 0 10p
 
 * whole cycles after settling
 let failed = 0

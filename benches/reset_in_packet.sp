@@ -16,7 +16,7 @@ Vvdd vdd_board 0 {vdd}
 * clock, reset and enable from the chip's own domain, on a supply that is not counted
 .include $ROOT/benches/clock.inc
 * released at 20 ns, asserted again in the packet, away from any clock edge
-Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd} {launch_on+7.3*period} {vdd} {launch_on+7.3*period+edge} 0)
+Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd} {launch_on+5.3*period} {vdd} {launch_on+5.3*period+edge} 0)
 * D moves half a period ahead of each launch edge
 Venable enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
 + {launch_off-period/2} {vdd} {launch_off-period/2+edge} 0)
@@ -30,14 +30,14 @@ Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd
 .control
 set num_threads=1
 save drain vss xpa.gate i(Vvdrain)
-tran 4p 400n 0 20p
+tran 4p 340n 0 20p
 
-* reset at 295.6 ns; judged over the last 50 ns
+* reset at 233.1 ns; judged over the last 50 ns
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=350n to=400n
-meas tran idrain avg i(Vvdrain) from=350n to=400n
+meas tran gate_peak_v max vgs from=290n to=340n
+meas tran idrain avg i(Vvdrain) from=290n to=340n
 let drain_ma = -1e3*idrain
 echo "vds_peak_v = $&vds_peak_v"
 echo "gate_peak_v = $&gate_peak_v"

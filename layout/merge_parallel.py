@@ -1,0 +1,122 @@
+"""Merge the parallel transistors of a flat extracted netlist into one instance each, with m.
+
+Magic extracts every finger of the core as its own transistor: 100 switch fingers and 66 in the
+last stage. Fingers with the same model, sizes, gate, bulk and the same two channel nets with the
+same diffusion areas on each are one device with m fingers, so the merged netlist simulates the
+same circuit with a few instances in place of 170. The drain and source of a finger are
+interchangeable (the kit's transistors are symmetric), so a finger and its mirror image, with its
+areas swapped with its nets, merge too. The MIM, the wiring capacitors and all other lines pass
+unchanged.
+
+    python layout/merge_parallel.py EXTRACTED.spice MERGED.spice
+"""
+
+import sys
+from collections import OrderedDict
+
+
+class NetlistError(Exception):
+    pass
+
+
+def is_transistor(line):
+    """An instance with four nets and a model before its sizes; a MIM or resistor has two or three."""
+    positional = [word for word in line.split() if "=" not in word]
+    return len(positional) == 6 and "fet" in positional[5].lower()
+
+
+def parse_device(line):
+    """One transistor line: name, drain, gate, source, bulk, model and name=value sizes."""
+    words = line.split()
+    if len(words) < 6:
+        raise NetlistError(f"a transistor line with fewer than six words: {line!r}")
+    name, drain, gate, source, bulk, model = words[:6]
+    sizes = {}
+    for word in words[6:]:
+        key, sep, value = word.partition("=")
+        if not sep or not key or not value:
+            raise NetlistError(f"a size that is not name=value: {word!r} in {line!r}")
+        if key.lower() in sizes:
+            raise NetlistError(f"size {key} given twice in {line!r}")
+        sizes[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in sizes:
+            raise NetlistError(f"a transistor with no {key}: {line!r}")
+    if "m" in sizes:
+        raise NetlistError(f"a transistor that already has m: {line!r}")
+    return name, drain, gate, source, bulk, model, sizes
+
+
+def device_key(drain, gate, source, bulk, model, sizes):
+    """The same key for a finger and its mirror image: the two channel ends sorted."""
+    drain_end = (drain, sizes.get("ad", "0"), sizes.get("pd", "0"))
+    source_end = (source, sizes.get("as", "0"), sizes.get("ps", "0"))
+    first, second = sorted([drain_end, source_end])
+    others = tuple(sorted((k, v) for k, v in sizes.items() if k not in ("ad", "pd", "as", "ps")))
+    return (model, gate, bulk, first, second, others)
+
+
+def merge(lines):
+    """The netlist's lines with each group of parallel transistors written once, with m."""
+    header, devices, elements, footer = [], OrderedDict(), [], []
+    inside = False
+    seen_end = False
+    for raw in lines:
+        line = raw.rstrip("\n")
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            if inside or seen_end:
+                raise NetlistError("more than one subcircuit: the netlist is not flat")
+            inside = True
+            header.append(line)
+        elif word == ".ends":
+            if not inside:
+                raise NetlistError(".ends with no .subckt")
+            inside = False
+            seen_end = True
+            footer.append(line)
+        elif word.startswith("+"):
+            raise NetlistError("a continuation line: this reader takes one device a line")
+        elif word.startswith("x") and inside and is_transistor(line):
+            name, drain, gate, source, bulk, model, sizes = parse_device(line)
+            key = device_key(drain, gate, source, bulk, model, sizes)
+            if key in devices:
+                devices[key][1] += 1
+            else:
+                devices[key] = [(drain, gate, source, bulk, model, sizes), 1]
+        elif inside:
+            elements.append(line)
+        else:
+            (footer if seen_end else header).append(line)
+    if not seen_end:
+        raise NetlistError("no .subckt ... .ends: the netlist is cut short or empty")
+    if not devices:
+        raise NetlistError("no transistor in the netlist")
+    merged = []
+    for index, ((drain, gate, source, bulk, model, sizes), count) in enumerate(devices.values()):
+        size_words = " ".join(f"{k}={v}" for k, v in sizes.items())
+        merged.append(f"Xf{index} {drain} {gate} {source} {bulk} {model} {size_words} m={count}")
+    return header + merged + elements + footer
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.stderr.write(__doc__)
+        return 2
+    try:
+        with open(argv[1]) as source:
+            lines = source.readlines()
+        merged = merge(lines)
+    except (OSError, NetlistError) as error:
+        sys.stderr.write(f"merge_parallel: {error}\n")
+        return 1
+    fingers = sum(1 for line in lines if line[:1] in "xX")
+    with open(argv[2], "w") as out:
+        out.write(f"* generated by layout/merge_parallel.py from {argv[1]}: {fingers} transistors "
+                  f"merged into {sum(1 for line in merged if line[:1] == 'X')}\n")
+        out.write("\n".join(merged) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
