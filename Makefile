@@ -39,8 +39,8 @@ signoff: setup build
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# runs of the design review at tt; reset_in_packet has no row, so only this target runs it
-RECORDS := vdd_loss vdd_absent reset_in_packet
+# recorded runs at tt that no row uses, for doc/recorded_runs.rst: the carrier lost and restored in a packet
+RECORDS := carrier_gap
 
 records: setup build
 	@for bench in $(RECORDS); do \

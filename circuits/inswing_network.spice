@@ -18,17 +18,17 @@ Rbond_vss vss_bond 0 0.036
 Lbond_vss_rx vss_rx vss_rx_bond 1n
 Rbond_vss_rx vss_rx_bond 0 0.144
 
-* dc feed, 16.8 nH with the bond wire (K_L of the design set)
-Lfeed pad feed_mid 15.81n
-Rfeed feed_mid vdrain_board 2.272
+* dc feed, 14.0 nH with the bond wire (K_L of the design set)
+Lfeed pad feed_mid 13.01n
+Rfeed feed_mid vdrain_board 1.870
 
-* ladder from sizing/operating_point.py --capacitance 5e-12 --ron 1.85, drain impedance flat to 0.7 % over the band
-L1 pad ladder_1 5.442n
-RL1 ladder_1 ladder_2 0.782
-C1 ladder_2 0 6.626p
-L2 ladder_2 ladder_3 8.076n
-RL2 ladder_3 ladder_4 1.161
-C2 ladder_4 0 3.110p
+* ladder from sizing/operating_point.py --capacitance 6e-12 --ron 1.85, drain impedance flat to 0.8 % over the band
+L1 pad ladder_1 4.553n
+RL1 ladder_1 ladder_2 0.654
+C1 ladder_2 0 7.764p
+L2 ladder_2 ladder_3 7.640n
+RL2 ladder_3 ladder_4 1.098
+C2 ladder_4 0 3.483p
 Cblock ladder_4 out 100p
 Rload out 0 50
 

@@ -37,7 +37,8 @@ The core now has a 1 mm switch (R_on about 2.2 ohm at tt) with the 5 pF
 total, but the committed ladder is still the one synthesised for the 1.2 mm
 switch's 1.85 ohm. ``python sizing/operating_point.py --capacitance 5e-12
 --ron 1.85`` gives the committed network exactly. The same run with 2.2 ohm
-moves no element by more than 0.7 %, so the ladder was kept.
+moves no element by more than 0.7 %, so the ladder was kept. The note on the
+drawn drain wiring below moves both to 6 pF.
 
 Poly resistor sized for the wrong sheet
 ---------------------------------------
@@ -315,6 +316,92 @@ carrier gate narrows the pulse by a fixed delay, about 300 ps at ss_hot
 falls to 0.38 V instead of ground, and no pulse reaches the switch. ``pa``
 gives an on-time of 0 % and -53.7 dBm at ss_hot, against 38.3 % to 44.8 %
 and 14.5 dBm to 17.6 dBm at the other four corners (schematic). The fixed
-narrowing was set against the first cut's widened pulses. It goes once the
-on-time loop sets the narrowing, and until then the whole chain stops at
-ss_hot.
+narrowing was set against the first cut's widened pulses. It went with the
+on-time loop: the driver now ends each on-phase with a timer whose current the
+loop sets, so no fixed delay has to fit the input's duty.
+
+Whole-chain runs five times slower with the extracted core
+-----------------------------------------------------------
+
+Magic extracts each finger of the core as its own transistor: 100 switch
+fingers and 67 in the last stage, against two instances with ``nf`` and ``m``
+in the schematic. With them and the on-time loop, one ``pa`` run took about
+300 s at ss_hot (``signoff sim signoff/inswing.toml pa --corner ss_hot``),
+against about 40 s for the first cut, and the CI run that first simulated the
+extracted core took 54 minutes. Fingers with the same model, sizes, gate,
+bulk and channel nets are one device with ``m`` fingers, and with no
+resistance extracted they are exactly in parallel. ``layout/merge_parallel.py``
+writes Magic's extraction (``signoff extract``) with each such group merged
+into one instance, 167 transistors into 7, and the MIM and the wiring
+capacitors unchanged; ``signoff/inswing.toml`` simulates that netlist through
+``extracted``, and ``signoff/inswing_core.toml`` keeps Magic's own. A ``pa``
+run at tt then took 150 s. The explicit 20 ps step limit of ``pa``, ``band``,
+``core`` and ``on_time_mismatch`` (the others had one already) took it to
+145 s under load; the figures moved by at most 0.003 dB, 0.01 point of
+efficiency, 0.06 point of on-time and 2 mV of peak (``doc/recorded_runs.rst``).
+
+On-time loop railed at ss_hot in its own bench
+----------------------------------------------
+
+``on_time_loop`` first drove the driver from an ideal carrier of 50 % duty
+with 150 ps edges. At ss_hot the chain from the driver's input to the switch
+gate shortens a pulse by about 70 ps, where at tt it lengthens one by about
+80 ps, so even with the timer at its longest the on-time stayed at 33 %, the
+windup guard held the integrator down, and the printed phase margin (161
+degrees) described a loop that was not regulating (scratch runs at tt and
+ss_hot with the loop's nodes saved). Through the receiver and shifter the
+driver's input carries about 52 % at ss_hot, and ``pa`` holds 39.2 % there
+with the timer ending each pulse. The bench now drives the whole chain from
+the 0 dBm carrier, as ``pa`` does, and steps the loop's reference from there.
+
+Output power at ss_hot under the on-time loop
+---------------------------------------------
+
+With the loop holding 40.0 % at tt, ``pa`` at ss_hot holds 39.2 % and gives
+12.78 dBm, 0.22 dB under the 13 dBm row (merged extracted core, schematic
+blocks, ``signoff sim signoff/inswing.toml pa --corner ss_hot``); drain
+efficiency is 54 % and the switch closes at 1.20 VDD. The core alone gave
+13.06 dBm at 39.9 % and 13.67 dBm at 44.3 % (an earlier note), so output power
+at ss_hot rises about 0.14 dB for each point of on-time, and the 1.0 V gate
+spends 283 ps above 2 V at ss_hot against 345 ps at tt (gate rise 200 ps
+against 169 ps, 10 to 90 %). Three attempts, each a scratch run of ``pa`` at
+the named corners with the same core:
+
+1. Stretch the driver's carrier by two inverters and a nand so that the timer,
+   not the carrier, ends each on-phase. A 400 ps stretch left the ramp no low
+   phase to clear in, and the switch stopped at tt (0 % on-time). At about
+   170 ps (tt) and 230 ps (ss_hot), with a longer floor (XMDF 8 um), a faster
+   ramp clear and a buffered timer output, ss_hot gave 13.00 dBm at 39.7 %,
+   but the buffered timer re-armed after the carrier's rising edge at tt, so
+   the loop railed there at 57.5 %. A re-arm pfet on the timer output in
+   place of the buffers stopped the switch at ss_hot (the limit's node stayed
+   low) and left tt at 58.3 %. Undone.
+2. A faster slicer in the loop (both inverters three times wider, the second
+   one balanced) to cut its pull-up delay at ss_hot: the on-time fell to
+   29.6 % (ss_hot) to 35.0 % (ff_cold), and the spread between corners grew
+   from 0.8 to 5.4 points. Undone.
+3. A stronger taper into the core (the last two driver stages 1.5 times
+   wider) for sharper gate edges: 12.79 dBm at 38.8 % at ss_hot, tt 15.18 dBm
+   at 40.0 %, and 6 mW more driver power at tt. Undone.
+
+Raising the loop's target instead would need about 41 % at ss_hot for 13.1
+dBm, which with the loop's spread puts tt and ff_hot at or over the 42 % of
+``on_time``. The fix was in the power stage: the note below on the drawn drain
+wiring raises the total shunt capacitance to 6 pF with a new ladder, and
+``pa`` at ss_hot then gave 13.17 dBm at 38.9 % (tt 15.62 dBm, 61.8 %, 39.9 %,
+switch closing at 1.13 VDD with a slope of -0.012; scratch runs of ``pa`` on
+the merged extracted core).
+
+Network set for the estimated drain wiring
+------------------------------------------
+
+The 5 pF total assumed 150 fF of drain wiring. The drawn core has 431 fF from
+drain to vss and 55 fF from drain to gate, so the drain carried about 5.34 pF
+against a ladder synthesised for 5 pF, which is one reason the switch closed
+at 1.19 VDD at tt against the design set's 1.16. Since output power at a fixed
+design set scales with the total shunt capacitance, and ss_hot had 0.22 dB
+too little, the total was raised to 6 pF: the MIM is now 50.4 um square
+(5.1 pF) and the ladder comes from ``python sizing/operating_point.py
+--capacitance 6e-12 --ron 1.85`` (23.4 ohm and 13.5 ohm of reactance, 18.1 dBm
+predicted at 1.8 V against 17.5 dBm, peak 2.14 VDD against 2.17 VDD).
+Magic then gives 459 fF from drain to vss.

@@ -212,7 +212,7 @@ def build():
     pin(cell, "met4", "gate", trunk[0], -1.2, trunk[1], stage_p_top - 0.3)
 
     # shunt below the switch: vss bottom plate on met3, drain top plate on met4
-    side = 47.0
+    side = 50.4
     cap_left = middle - side / 2
     cap_top = vss_bottom - 0.2
     plate_top = bottom_tap - 0.62
