@@ -39,12 +39,17 @@ signoff: setup build
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# recorded runs at tt that no row uses, for doc/recorded_runs.rst: the carrier lost and restored in a packet
+# recorded runs at tt that no row uses, for doc/recorded_runs.rst and the README: the carrier lost
+# and restored in a packet, and the driver supply split by stage (device currents need --schematic)
 RECORDS := carrier_gap
+RECORDS_SCHEMATIC := driver_split
 
 records: setup build
 	@for bench in $(RECORDS); do \
 		signoff sim $(CONFIG) $$bench --corner tt --out build/records/$$bench || exit 1; \
+	done
+	@for bench in $(RECORDS_SCHEMATIC); do \
+		signoff sim $(CONFIG) $$bench --corner tt --schematic --out build/records/$$bench || exit 1; \
 	done
 
 # each block's shortest bench once at the crossings of the ranges, for doc/recorded_runs.rst

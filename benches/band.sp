@@ -15,12 +15,13 @@ Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 
 .control
 set num_threads=1
-save out i(Vvdd)
+save out i(Vvdd) xpa.xdriver.expired
 let frequencies = vector(3)
 let frequencies[0] = 860e6
 let frequencies[1] = 915e6
 let frequencies[2] = 960e6
 let powers = vector(3)
+let limits = vector(3)
 let index = 0
 while index < 3
   let freq = frequencies[index]
@@ -38,6 +39,9 @@ while index < 3
   meas tran out_sin integ quadrature from=$&start to=$&stop
   let amplitude = 2*sqrt(out_cos^2 + out_sin^2)/(stop - start)
   let powers[index] = 10*log10(1e3*amplitude^2/(2*50))
+* the on-time limit's output: a pulse that the limit ends takes it to vdrv
+  meas tran limit_peak max xpa.xdriver.expired from=$&start to=$&stop
+  let limits[index] = limit_peak
   let index = index + 1
 end
 
@@ -49,6 +53,12 @@ echo "pout_860_dbm = $&pout_860_dbm"
 echo "pout_915_dbm = $&pout_915_dbm"
 echo "pout_960_dbm = $&pout_960_dbm"
 echo "pout_spread_db = $&pout_spread_db"
+let limit_860_v = limits[0]
+let limit_915_v = limits[1]
+let limit_960_v = limits[2]
+echo "limit_860_v = $&limit_860_v"
+echo "limit_915_v = $&limit_915_v"
+echo "limit_960_v = $&limit_960_v"
 .endc
 
 .end

@@ -3,9 +3,10 @@ inswing carrier_gap: the carrier is lost and restored in a packet; the on-time l
 .include $ROOT/benches/board.inc
 
 .param freq=915e6
-* loop settled by 100 ns; carrier gone from 110 ns to 160 ns; back to the end of the run at 230 ns
-.param gap_start=110n
-.param gap_stop=160n
+* loop settled by 100 ns; carrier gone from cycle 100 (109.3 ns) to cycle 146 (159.6 ns), at zero
+* crossings; back to the end of the run at 230 ns
+.param gap_start={100/freq}
+.param gap_stop={146/freq}
 .csparam freq={freq}
 .csparam gap_start={gap_start}
 .csparam gap_stop={gap_stop}
@@ -13,8 +14,8 @@ inswing carrier_gap: the carrier is lost and restored in a packet; the on-time l
 * board supplies
 Vvdd vdd_board 0 {vdd}
 
-* 0 dBm carrier from 50 ohm, switched off at a zero crossing for the gap
-Bcarrier carrier_source 0 V = 0.6325*sin(2*pi*freq*time)*((time < gap_start) | (time > gap_stop))
+* 0 dBm carrier from 50 ohm, switched off for the gap (the two conditions never hold together)
+Bcarrier carrier_source 0 V = 0.6325*sin(2*pi*freq*time)*((time < gap_start) + (time > gap_stop))
 Rcarrier carrier_source rf_board 50
 
 * enables through kit buffers, raised at 1 ns

@@ -33,7 +33,7 @@ Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_boar
 .control
 set num_threads=1
 save out drain vss gate i(Vvdrv) i(Vvdrain)
-tran 4p 120n 80n 20p
+tran 4p 120n 80n
 
 * last 20 whole cycles
 let stop = 120e-9
@@ -57,9 +57,20 @@ let drain_w = -idrain*drain_supply
 * switch gate and drain
 let vds = v(drain) - v(vss)
 let vgs = v(gate) - v(vss)
-let on = vgs gt turn_on
 meas tran vds_peak_v max vds from=$&start to=$&stop
-meas tran on_share avg on from=$&start to=$&stop
+* on-time from the interpolated crossings of the turn-on level, over 19 whole cycles from start
+* (a time average of vgs > turn_on would move with the step size by up to half a step an edge)
+let high_time = 0
+let k = 1
+repeat 19
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when vgs=$&turn_on rise=$&k td=$&start
+  meas tran t_fall when vgs=$&turn_on fall=1 td=$&t_rise
+  let high_time = high_time + t_fall - t_rise
+  let k = k + 1
+end
+let on_share = high_time*freq/19
 meas tran gate_top max vgs from=$&start to=$&stop
 let low_level = 0.1*gate_top
 let high_level = 0.9*gate_top

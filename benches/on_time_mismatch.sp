@@ -35,14 +35,25 @@ Cw_hold hold vss 20f
 .control
 set num_threads=1
 save gate vss
-tran 4p 120n 80n 20p
+tran 4p 120n 80n
 
 * last 20 whole cycles, with the loop settled
 let stop = 120e-9
 let start = stop - 20/freq
 let vgs = v(gate) - v(vss)
-let on = vgs gt 1.0
-meas tran on_share avg on from=$&start to=$&stop
+* on-time from the interpolated crossings of the turn-on level, over 19 whole cycles from start
+* (a time average of vgs > turn_on would move with the step size by up to half a step an edge)
+let high_time = 0
+let k = 1
+repeat 19
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when vgs=1.0 rise=$&k td=$&start
+  meas tran t_fall when vgs=1.0 fall=1 td=$&t_rise
+  let high_time = high_time + t_fall - t_rise
+  let k = k + 1
+end
+let on_share = high_time*freq/19
 let on_time_pct = 100*on_share
 echo "on_time_pct = $&on_time_pct"
 .endc

@@ -21,7 +21,7 @@ Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 
 .control
 set num_threads=1
-save out drain vss vdrv xpa.gate i(Vvdd) i(Vvdrv) i(Vvdrain)
+save out drain vss vdrv xpa.gate i(Vvdd) i(Vvdrv) i(Vvdrain) xpa.xdriver.expired
 tran 4p 120n 80n 20p
 
 * last 20 whole cycles
@@ -49,15 +49,28 @@ let supply_w = core_w + driver_w + drain_w
 * switch waveforms
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
-let on = vgs gt turn_on
 meas tran vds_peak_v max vds from=$&start to=$&stop
-meas tran on_share avg on from=$&start to=$&stop
+* on-time from the interpolated crossings of the turn-on level, over 19 whole cycles from start
+* (a time average of vgs > turn_on would move with the step size by up to half a step an edge)
+let high_time = 0
+let k = 1
+repeat 19
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when vgs=$&turn_on rise=$&k td=$&start
+  meas tran t_fall when vgs=$&turn_on fall=1 td=$&t_rise
+  let high_time = high_time + t_fall - t_rise
+  let k = k + 1
+end
+let on_share = high_time*freq/19
 meas tran vds_close find vds when vgs=$&turn_on rise=last
 let slope = deriv(vds)
 meas tran slope_close find slope when vgs=$&turn_on rise=last
 let vdrv_chip = v(vdrv) - v(vss)
 meas tran vdrv_top max vdrv_chip from=$&start to=$&stop
 meas tran vdrv_bottom min vdrv_chip from=$&start to=$&stop
+* the on-time limit's output: a pulse that the limit ends takes it to vdrv
+meas tran limit_v max xpa.xdriver.expired from=$&start to=$&stop
 
 * figures
 let pout_dbm = 10*log10(pout_w*1e3)
@@ -83,6 +96,7 @@ echo "on_time_pct = $&on_time_pct"
 echo "close_ratio = $&close_ratio"
 echo "close_slope = $&close_slope"
 echo "vdrv_ripple_mv = $&vdrv_ripple_mv"
+echo "limit_v = $&limit_v"
 .endc
 
 .end

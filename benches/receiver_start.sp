@@ -39,7 +39,7 @@ cwire_quiet shifted_quiet 0 10f $ estimated wire load and driver input
 .control
 set num_threads=1
 save v(receiver_on) v(xdut_carrier.sense) v(xdut_quiet.sense) v(out_quiet) i(vdd_carrier) i(vdd_quiet)
-tran 5p 250n 0 20p
+tran 5p 250n
 
 let failed = 0
 let edge = -1

@@ -183,6 +183,92 @@ Second set of cases
      - ``on_time``, ``level_shifter_skew``, ``receiver_duty_mismatch``
      - open
 
+Findings from the first cut's waveforms
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Today
+   * - N1
+     - The on-time loop of the plan rested at the long end, so every packet
+       would start there, and a loop that integrates while no pulse reaches
+       its sense point winds to a rail.
+     - serious
+     - The loop's integrator is held at a start tap below its settled value,
+       so the first pulses are on the short side, until a latch sees the
+       carrier after the floor bias has settled. It freezes (transconductor
+       tail off, average tied to the reference) while hold is asserted, the
+       last carrier gate is shut or its carrier detector sees no pulse.
+     - ``wakeup_peak_drain_voltage`` at 2.0 V at every corner;
+       ``on_time_stability``; ``carrier_gap`` (recorded run)
+     - N1_TODAY
+   * - N2
+     - No valid setting was found for a fixed on-time limit, and one long
+       last pulse at 2.0 V reaches 5.0 V at about 690 ps at ff_cold.
+     - serious
+     - A one-shot in the driver's last carrier gate: a node discharged while
+       the carrier is high and restored as soon as it falls; once it trips,
+       the gate shuts, whatever vdd, hold or the clamp do. The timer that the
+       loop sets ends normal on-phases well before it.
+     - ``carrier_loss_peak_drain_voltage``,
+       ``vdd_loss_peak_drain_voltage``; ``band`` prints the limit's output at
+       860, 915 and 960 MHz and ``pa`` at 915 MHz
+     - N2_TODAY
+   * - N3
+     - The clamp cannot hold the switch gate against the last stage, so a
+       stuck carrier in a vdd ramp or a reset rang the drain to 11.0 V.
+     - serious
+     - The on-time limit of N2.
+     - ``vdd_loss_peak_drain_voltage`` at every corner;
+       ``reset_in_packet_peak_drain_voltage`` at 2.0 V at every corner
+     - N3_TODAY
+   * - N4
+     - The level shifter's latch did not complete within a half period, its
+       edges were 322 to 339 ps at ss_hot, and its output stopped falling
+       once vdd sagged below about 1.45 V.
+     - serious
+     - A pulsed level shifter with a fail-low state latch (see the design
+       notes).
+     - ``level_shifter_skew``; ``level_shifter`` prints its swing, edges and
+       output as vdd sags at every corner
+     - N4_TODAY
+   * - N5
+     - The receiver's last pulse lasted 1.52 ns at ss_cold against 0.53 ns
+       when the carrier stopped.
+     - serious
+     - The receiver rests on the side its input freezes to, and an extra
+       inverter makes the last pulse a normal one; the on-time limit stands
+       behind it.
+     - ``carrier_loss_peak_drain_voltage``; ``carrier_loss`` prints the last
+       and the normal pulse width
+     - N5_TODAY
+   * - N6
+     - The driver supply took 63 mW at tt, 19.1 mW of it for the switch
+       gate's own charge; PAE 29.0 % against the 35 % stretch row.
+     - minor
+     - Sharper shifter edges (N4), and the split by stage recorded.
+     - ``supply_power``, ``power_added_efficiency`` (stretch);
+       ``driver_split`` (recorded run)
+     - N6_TODAY
+   * - N7
+     - CI took 25 minutes in a fresh clone, and the extracted core and new
+       rows add to it.
+     - minor
+     - Magic's extraction with its parallel fingers merged for the whole
+       amplifier's benches; ``wakeup`` split from ``wakeup_peak``; shorter
+       ``powerdown`` and ``reset_in_packet``; explicit step limits; the
+       carrier-loss rows judged at 2.0 V only. Each change shown once to give
+       the same figure (``doc/recorded_runs.rst``).
+     - the README's CI time
+     - N7_TODAY
+
 On-time budget
 --------------
 
