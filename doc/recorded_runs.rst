@@ -123,4 +123,90 @@ the specification's ranges allow but its five corners do not hold
 low supply, and passives against transistors (resistors and capacitors high
 with ff, low with ss).
 
-CROSSINGS
+The run below is that command with ``-j 2``, on the committed circuit except
+that ``core`` then had a 20 ps step limit (since undone, see above). The
+receiver and level shifter figures match the run of the same command made
+before the driver and core changed, to the printed digits for the loop and the
+shifter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row)
+     - ss_cold high supply
+     - ff_hot low supply
+     - ff_hot high passives
+     - ff_cold high passives
+     - ss_hot low passives
+     - ss_cold low passives
+   * - ``receiver_loop``, phase margin (at least 60 deg)
+     - 88.2
+     - 90.3
+     - 92.4
+     - 90.6
+     - 86.1
+     - 84.9
+   * - ``receiver_duty``, duty without mismatch (47 to 53 %)
+     - 51.8
+     - 49.3
+     - 49.5
+     - 49.9
+     - 51.7
+     - 52.5
+   * - ``level_shifter``, skew (within 20 ps)
+     - -1.8
+     - -5.3
+     - -12.4
+     - -13.2
+     - 9.5
+     - 10.3
+   * - ``level_shifter``, rise delay (ps)
+     - 238
+     - 329
+     - 250
+     - 191
+     - 413
+     - 358
+   * - ``on_time_loop``, phase margin (at least 60 deg)
+     - 84.3
+     - 70.3
+     - 86.1
+     - 85.2
+     - **58.3 (missed)**
+     - 75.8
+   * - ``on_time_loop``, switch on-time (38 to 42 % in ``on_time``)
+     - 40.5
+     - 38.3
+     - 40.9
+     - 40.0
+     - **37.3 (missed)**
+     - 39.4
+   * - ``core``, output power (at least 13 dBm)
+     - 16.62
+     - 14.14
+     - 16.34
+     - 16.85
+     - 13.65
+     - 14.36
+   * - ``vdd_absent``, switch gate (within 0.5 V)
+     - 17 nV
+     - 132 nV
+     - 131 nV
+     - 19 nV
+     - 108 nV
+     - 15 nV
+   * - ``sequencer_timing``, errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+One case misses: at ss_hot with low resistors and capacitors the on-time loop
+holds only 37.3 % and its phase margin is 58.3 degrees (unity gain at 32 MHz
+against 8 to 16 MHz elsewhere). Its on-time there is measured as the share of
+time the gate spends above 1.0 V on a 20 ps step, which may read a few tenths
+of a point low. It is not mended: it is listed in ``signoff/pending`` as
+``crossings_on_time``. The core's on-time in ``core`` (no loop, a fixed input
+pulse) runs from 38.5 % to 42.1 % over the crossings; no row judges it there.
