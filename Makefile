@@ -31,26 +31,25 @@ test: pytest signoff
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
+# The configurations run side by side (the core's own is short and mostly one thread), each into
+# its own log, printed whole once both have ended; one that fails makes the target fail.
 signoff: setup build
-	@status=0; \
+	@mkdir -p build/ci; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# recorded runs at tt that no row uses, for doc/recorded_runs.rst and the README: the carrier lost
-# and restored in a packet, and the driver supply split by stage (device currents need --schematic)
-RECORDS := carrier_gap
-RECORDS_SCHEMATIC := driver_split
-
+# recorded runs that no row uses, for doc/recorded_runs.rst and the README: the carrier lost and
+# restored in a packet (tt), a stuck carrier (every corner, at 2.0 V), and the driver supply split
+# by stage (tt; device currents need the schematic netlist)
 records: setup build
-	@for bench in $(RECORDS); do \
-		signoff sim $(CONFIG) $$bench --corner tt --out build/records/$$bench || exit 1; \
-	done
-	@for bench in $(RECORDS_SCHEMATIC); do \
-		signoff sim $(CONFIG) $$bench --corner tt --schematic --out build/records/$$bench || exit 1; \
-	done
+	signoff sim $(CONFIG) carrier_gap --corner tt --out build/records/carrier_gap
+	signoff sim $(CONFIG) limit_time --at vdrain=2.0 --out build/records/limit_time
+	signoff sim $(CONFIG) driver_split --corner tt --schematic --out build/records/driver_split
 
 # each block's shortest bench once at the crossings of the ranges, for doc/recorded_runs.rst
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_high_passives,ff_cold_high_passives,ss_hot_low_passives,ss_cold_low_passives

@@ -35,7 +35,7 @@ Cw_hold hold vss 20f
 .control
 set num_threads=1
 save gate vss
-tran 4p 120n 80n
+tran 4p 120n 80n 20p
 
 * last 20 whole cycles, with the loop settled
 let stop = 120e-9

@@ -1,8 +1,9 @@
 inswing wakeup: sequencer raises the enables, the amplifier runs to the end of the packet
 
-* eight clocks of packet, so that the output has settled well before the enable is withdrawn;
-* the run stops just after the withdrawal, which the post script needs to find the packet's end
-.param packet_clocks=8
+* seven clocks of packet: the output settles within 164 ns of the enable edge at every corner,
+* 33 ns before the last 20 cycles that set the final power; the run stops just after the
+* withdrawal, which the post script needs to find the packet's end
+.param packet_clocks=7
 .include $ROOT/benches/wakeup.inc
 
 .control

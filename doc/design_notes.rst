@@ -405,3 +405,31 @@ too little, the total was raised to 6 pF: the MIM is now 50.4 um square
 --capacitance 6e-12 --ron 1.85`` (23.4 ohm and 13.5 ohm of reactance, 18.1 dBm
 predicted at 1.8 V against 17.5 dBm, peak 2.14 VDD against 2.17 VDD).
 Magic then gives 459 fF from drain to vss.
+
+On-time limit close to the longest normal pulses at ff_cold
+-----------------------------------------------------------
+
+``band`` now prints the highest voltage of the limit's output over the last 20
+cycles. With the discharge device at 1.1 um it reached 1.99 V of 3.6 V at
+860 MHz at ff_cold (``signoff sim signoff/inswing.toml band --corner
+ff_cold``): the one-shot was close to ending the longest normal pulses, where
+it must stay idle. At 0.9 um it reaches 1.26 V, output power at 860 MHz moved
+from 17.438 to 17.445 dBm, and the carrier-loss, vdd-ramp and reset peaks at
+ff_hot and ff_cold stayed within 2 mV. The timer that the loop sets ends a
+stuck carrier's pulse at every corner (``limit_time`` in the recorded runs),
+so the one-shot stands behind it, and its own set time was not measured.
+
+CI over 30 minutes with the loop and the extracted core
+-------------------------------------------------------
+
+The first fresh-clone CI run with the merged extraction, the whole-chain
+``on_time_loop`` and the split wake-up took 33.5 minutes on 8 cores (237
+minutes of CPU): the rows 29.5 minutes, the planted fault 2.4 minutes, then
+the core's configuration. The mismatch run (30 samples of ``on_time_mismatch``
+at a 4 ps step) took 38 minutes of CPU, and the two wake-up benches 65. The
+mismatch run now takes its on-time from crossings with a 20 ps step limit,
+``wakeup`` has a seven-clock packet, ``wakeup_peak`` ends 70 ns after the
+withdrawal, the project's rows are ordered with the longest runs first, and
+``make signoff`` runs the two configurations side by side. Each change was
+shown to give the same figures (``doc/recorded_runs.rst``); the README gives
+the time of the run after them.

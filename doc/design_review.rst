@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second set of
-cases was read against it later. Each finding below names the failing case,
+cases was read against it later, and a third came from the first cut's own
+waveforms. Each finding below names the failing case,
 how serious it was, what was changed, and the bench or run that covers it.
 The last column says what that run gives today; it is filled from the runs
 named in the README's table of results.
@@ -27,7 +28,7 @@ First review of the plan
      - On-time about 40 % at the switch's turn-on level, alpha between 1
        and 1.5 (the design set uses 1.25 and predicts 2.17 VDD).
      - ``peak_drain_voltage``, ``on_time``
-     - met: 4.32 V worst (ff_cold); on-time open
+     - both met: 4.08 V worst (ff_cold); on-time 39.2 to 40.5 %
    * - R2
      - The chain had no duty budget, and 55 to 60 % on-time gives 5.2 to
        5.55 V.
@@ -35,7 +36,7 @@ First review of the plan
      - One block (the driver) narrows the pulse, and each block has a duty
        budget (see S3 below).
      - ``receiver_duty_mismatch``, ``on_time``, ``level_shifter_skew``
-     - duty and skew rows met; on-time open at four corners
+     - all three met at every corner
    * - R3
      - The starting set was not a class-E_VV point, and 1 to 1.5 pF gives
        too little power.
@@ -51,15 +52,15 @@ First review of the plan
      - serious
      - The 40 % operating point, and a whole first pulse.
      - ``wakeup_peak_drain_voltage`` at 2.0 V, every corner
-     - met: 4.36 V worst
+     - met: 4.08 V worst (ff_cold)
    * - R5
      - A pulse cut short at turn-off rang the drain to 5.3 V.
      - serious
      - Every carrier gate is a latch and an AND, so the carrier starts and
        stops on whole pulses, and clamp_off falls first.
-     - ``wakeup_peak_drain_voltage`` (includes shut-down), ``reset_in_packet``
-       (recorded run)
-     - met; reset run 3.57 V
+     - ``wakeup_peak_drain_voltage`` (includes shut-down),
+       ``reset_in_packet_peak_drain_voltage``
+     - both met: 4.08 V and 4.05 V worst (ff_cold)
    * - R6
      - A static level at the switch gate turns the switch on and draws
        0.34 to 0.51 A.
@@ -68,35 +69,35 @@ First review of the plan
        squaring inverters), the carrier gates are whole-pulse and the enables
        in the vdrv domain are fail-safe.
      - ``carrier_loss_gate``, ``carrier_loss_current``,
-       ``carrier_loss_peak_drain_voltage``, ``vdd_loss_peak_drain_voltage``;
-       ``reset_in_packet`` (recorded run)
-     - gate and current met; carrier-loss peak open at ss; vdd ramp run fails
+       ``carrier_loss_peak_drain_voltage``, ``vdd_loss_peak_drain_voltage``,
+       ``reset_in_packet_peak_drain_voltage``
+     - all met at every corner
    * - R7
      - A free-running register clock costs 4.7 to 6 uA at ff in power-down.
      - serious
      - All six flops sit behind the kit's clock gate; only its latch sees the
        free-running clock.
      - ``powerdown_current`` with the sequencer as kit cells
-     - met: 0.66 uA worst
+     - met: 0.62 uA worst (ff_hot)
    * - R8
      - The receiver's start-up budget equalled its 60 ns row.
      - serious
      - 40 ns budget at tt.
      - ``receiver_startup`` at every corner
-     - met: 24.0 ns worst
+     - met: 26.2 ns worst (ss_hot)
    * - R9
      - A taper of 3.5 cannot give 120 ps edges on the switch gate.
      - serious
      - The core's last stage drives the switch at a fan-out of about 1.5,
        and the driver tapers by about 3 a stage.
      - ``on_time``, ``peak_drain_voltage``, ``supply_power``
-     - peak and supply met; on-time open
+     - all three met
    * - R10
      - At alpha 2 and 50 % the total supply power reaches 146 to 160 mW.
      - serious
      - The 40 % point.
      - ``supply_power``
-     - met: 119.7 mW
+     - met: 123.9 mW
    * - R11
      - A high-Vt header wide enough for 3 mA leaks about 1.4 uA at 125 C.
      - minor
@@ -109,7 +110,7 @@ First review of the plan
      - minor
      - 151 pF of MIM on vdrv.
      - ``pa`` prints ``vdrv_ripple_mv``
-     - 47 mV at tt
+     - 61 mV at tt
    * - R13
      - An enable at the clock edge can be sampled a clock early, and an
        asynchronous one can release the clamp with driver_on low.
@@ -125,18 +126,18 @@ First review of the plan
      - The ladder holds the drain impedance within 0.7 % of its 915 MHz
        value over the band.
      - ``power_flatness``
-     - met: 0.27 dB
+     - met: 0.21 dB (judged at tt only; see the recorded runs for ss_hot)
    * - R15
      - The core budget was below the receiver's own current.
      - minor
      - 6 mW budget; the receiver draws about 0.5 mA at tt.
      - ``supply_power``
-     - met: core 1.05 mW
+     - met: core 1.0 mW
    * - R16
      - The switch's own drain capacitance is only a third of the shunt
        capacitance.
      - minor
-     - A 4.4 pF MIM carries most of the 5 pF.
+     - A MIM carries most of the shunt: now 5.1 pF of 6 pF (design notes).
      - ``output_power``, ``peak_drain_voltage``
      - met
 
@@ -164,7 +165,7 @@ Second set of cases
        fights it.
      - ``vdd_absent_gate``, ``vdd_loss_gate``,
        ``vdd_loss_peak_drain_voltage``
-     - vdd_absent passes; vdd_loss fails (open)
+     - all three met at every corner
    * - S2
      - The receiver and the switch shared one vss behind 0.25 nH, so about
        65 mV of bounce at the carrier frequency reached the receiver's input
@@ -178,10 +179,11 @@ Second set of cases
      - No block produced the 40 % on-time, and the block budgets summed to
        5.7 % against 2 %.
      - serious
-     - The driver narrows the pulse with a gate fed by the carrier and a
-       copy delayed by two gates. The budget is divided below.
+     - The driver ends each on-phase with a timer whose current the
+       on-time loop sets (N1), so the chain's own error no longer adds up.
+       The budget below is kept for the blocks before the driver.
      - ``on_time``, ``level_shifter_skew``, ``receiver_duty_mismatch``
-     - open
+     - all met; on-time 39.2 to 40.5 %
 
 Findings from the first cut's waveforms
 ---------------------------------------
@@ -208,7 +210,9 @@ Findings from the first cut's waveforms
        last carrier gate is shut or its carrier detector sees no pulse.
      - ``wakeup_peak_drain_voltage`` at 2.0 V at every corner;
        ``on_time_stability``; ``carrier_gap`` (recorded run)
-     - N1_TODAY
+     - ``wakeup_peak_drain_voltage`` met, 4.08 V worst (ff_cold);
+       ``on_time_stability`` met, 63.0 deg worst (ss_hot); in
+       ``carrier_gap`` the control moved 14 mV over a 50 ns gap
    * - N2
      - No valid setting was found for a fixed on-time limit, and one long
        last pulse at 2.0 V reaches 5.0 V at about 690 ps at ff_cold.
@@ -228,7 +232,8 @@ Findings from the first cut's waveforms
      - The on-time limit of N2.
      - ``vdd_loss_peak_drain_voltage`` at every corner;
        ``reset_in_packet_peak_drain_voltage`` at 2.0 V at every corner
-     - N3_TODAY
+     - both met: 4.22 V worst (ff_hot) in the vdd ramp, 4.05 V
+       worst (ff_cold) for the reset
    * - N4
      - The level shifter's latch did not complete within a half period, its
        edges were 322 to 339 ps at ss_hot, and its output stopped falling
@@ -238,7 +243,9 @@ Findings from the first cut's waveforms
        notes).
      - ``level_shifter_skew``; ``level_shifter`` prints its swing, edges and
        output as vdd sags at every corner
-     - N4_TODAY
+     - skew met at every corner and crossing, -13.2 to 10.3 ps over
+       the crossings; edges at most 194 ps (ss_hot, low passives); the output
+       falls to within 0.1 mV of ground as vdd sags
    * - N5
      - The receiver's last pulse lasted 1.52 ns at ss_cold against 0.53 ns
        when the carrier stopped.
@@ -248,7 +255,8 @@ Findings from the first cut's waveforms
        behind it.
      - ``carrier_loss_peak_drain_voltage``; ``carrier_loss`` prints the last
        and the normal pulse width
-     - N5_TODAY
+     - met: 4.08 V worst (ff_cold); last pulse 0.546 to 0.573 ns
+       against normal pulses of 0.540 to 0.573 ns
    * - N6
      - The driver supply took 63 mW at tt, 19.1 mW of it for the switch
        gate's own charge; PAE 29.0 % against the 35 % stretch row.
@@ -256,7 +264,10 @@ Findings from the first cut's waveforms
      - Sharper shifter edges (N4), and the split by stage recorded.
      - ``supply_power``, ``power_added_efficiency`` (stretch);
        ``driver_split`` (recorded run)
-     - N6_TODAY
+     - ``pa`` gives 63.9 mW of driver supply at tt; the recorded
+       split (schematic core) puts 26.4 mW in the core's last stage and 22.3
+       mW in the driver's taper; PAE 28.6 % (stretch, missed); no sizing
+       change made
    * - N7
      - CI took 25 minutes in a fresh clone, and the extracted core and new
        rows add to it.
@@ -301,11 +312,12 @@ design duty and a share of the error, in percent of the period at 915 MHz
      - ``on_time``
 
 The shares do not add up to the row as root-sum-square either, so the open-loop
-chain can only meet the row with a trim or a loop. The first cut shows why: in
-a scratch run of the whole chain at ss_hot (with an earlier, longer narrowing
-delay) the receiver gave 51.2 %, the level shifter 59.4 % and the switch gate
-66.7 %, while tt stayed near 41 %. The level shifter's skew on its own bench
-stays within 20 ps at every corner, where in and in_b come from two kit
-inverters driven by complementary sources. Fed by the receiver it widens the
-pulse by about 90 ps at ss_hot, and the cause of that difference is not found
-yet. The row stays open in ``signoff/pending``.
+chain could only meet the row with a trim or a loop. The first cut showed why:
+in a scratch run of the whole chain at ss_hot (with an earlier, longer
+narrowing delay) the receiver gave 51.2 %, the level shifter 59.4 % and the
+switch gate 66.7 %, while tt stayed near 41 %. The driver now closes the loop
+on the switch gate itself: ``pa`` holds 39.2 % (ss_hot) to 40.5 % (ff_hot),
+and 30 mismatch samples at tt give 39.5 to 40.5 % (``on_time_mismatch``). The
+driver's own row of the table is no longer an open-loop share; what it must
+do is give the loop room, a carrier-high phase longer than the on-phase that
+the loop asks for, which at ss_hot it has by little (design notes).

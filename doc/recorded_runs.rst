@@ -73,10 +73,83 @@ figure is the pfet's average drain current over the last 20 cycles times vdrv.
 No sizing change was made against this split in this round; the taper and the
 core's last stage take 48.7 of the 58.9 mW.
 
+Output power over the band and the on-time limit at every corner
+-----------------------------------------------------------------
+
+``band`` runs only at tt in CI, where ``power_flatness`` is judged. It was run
+once at the other four corners (``signoff sim signoff/inswing.toml band
+--corner ss_hot,ss_cold,ff_hot,ff_cold``). ``band`` and ``pa`` print the
+highest voltage of the on-time limit's output (``expired``) over the last 20
+cycles; a pulse that the limit ends takes it to vdrv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 860 MHz
+     - 915 MHz
+     - 960 MHz
+     - spread
+     - limit output at 860 / 915 / 960 MHz
+   * - tt (CI)
+     - 15.99 dBm
+     - 15.87 dBm
+     - 15.81 dBm
+     - 0.21 dB
+     - see the README
+   * - ss_hot
+     - 13.36 dBm
+     - 13.17 dBm
+     - **11.18 dBm**
+     - 2.18 dB
+     - 0.09 / 0.08 / 0.07 V
+   * - ss_cold
+     - 14.71 dBm
+     - 14.55 dBm
+     - 14.46 dBm
+     - 0.25 dB
+     - 0.12 / 0.10 / 0.09 V
+   * - ff_hot
+     - 16.47 dBm
+     - 16.35 dBm
+     - 16.28 dBm
+     - 0.19 dB
+     - 0.37 / 0.31 / 0.27 V
+   * - ff_cold
+     - 17.45 dBm
+     - 17.30 dBm
+     - 17.25 dBm
+     - 0.19 dB
+     - 1.26 / 0.90 / 0.64 V
+
+The tt row is from the schematic-core run named in the README only for its
+shape; the CI figure at tt is the README's. ss_hot and ss_cold were run with
+the limit's discharge device at 1.1 um; ff_hot and ff_cold with the committed
+0.9 um, after the 1.1 um device took the limit's output to 1.99 V at 860 MHz
+at ff_cold (17.438 dBm against 17.445 dBm now). At ff_cold the output still
+rises to 1.26 V at the end of the longest normal pulses, so the limit sits
+close above them there. At ss_hot, 960 MHz gives 11.18 dBm, 2 dB under 915
+MHz; no row judges output power off 915 MHz or flatness off tt, the cause was
+not looked for, and it is listed in ``signoff/pending`` as ``band_ss_hot``.
+
+A stuck carrier
+---------------
+
+``make records`` runs ``limit_time``: the driver, clamp and core from an ideal
+carrier that stays high from cycle 61 on, at 2.0 V of drain supply at every
+corner. In every corner the stuck pulse ends with the on-phase timer, as long
+as the normal pulse before it (tt 434 ps against 436 ps, ss_cold 438 against
+440, ff_hot 440 against 443, ff_cold 440 against 440; at ss_hot, where this
+ideal carrier leaves the timer no room, 313 against 205 ps), and the switch
+then stays off; the drain peaks at 3.76 V (tt), 3.50 V (ss_hot), 3.72 V
+(ss_cold), 3.87 V (ff_hot) and 4.08 V (ff_cold). The timer, not the one-shot,
+ends a stuck pulse, so this run does not measure the one-shot's own set time;
+that was not measured on its own.
+
 Shortened and re-stepped transients
 -----------------------------------
 
-To keep CI under 30 minutes, some transients were shortened or given an
+To cut the time of CI, some transients were shortened or given an
 explicit 20 ps step limit. Each was run once in both forms at tt on the same
 circuit (``signoff sim`` of the committed deck and of the one before it, as
 scratch benches); ``pa`` on the circuit before the shunt moved to 6 pF, the
@@ -111,8 +184,67 @@ others on the committed one:
      - settled in 18.6 ns
      - settled in 33.9 ns: not the same figure, so the deck keeps its 5 ps
        step
+   * - ``wakeup``, at tt and ss_hot
+     - a seven-clock packet (was eight), so the run ends 31.25 ns earlier
+     - 15.620 dBm and 138.8 ns (tt); 13.165 dBm and 163.9 ns (ss_hot)
+     - 15.616 dBm and 138.8 ns (tt); 13.162 dBm and 163.9 ns (ss_hot)
+   * - ``powerdown``
+     - 0.5 us, averaged from 0.3 us, tried and undone
+     - 0.2317 uA (0.7 us)
+     - 0.2575 uA: the average has not settled, so the deck keeps 0.7 us
+   * - ``on_time_mismatch`` (no mismatch)
+     - 20 ps step limit, with the on-time from crossings in both
+     - 39.99 %
+     - 40.01 %
 
-RESULTS_B
+At 2.0 V of drain supply (``--at vdrain=2.0``), for the rows that are judged
+there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - ``wakeup_peak``
+     - a five-clock packet, then shut-down to 102.5 ns after the withdrawal,
+       against ``wakeup`` before with its eight-clock packet
+     - 3.851 V at 208.7 ns
+     - 3.851 V at 208.7 ns
+   * - ``wakeup_peak``, at tt and ff_cold
+     - shut-down to 70 ns after the withdrawal (was 102.5 ns)
+     - 3.851 V (tt), 4.078 V (ff_cold)
+     - 3.851 V (tt), 4.078 V (ff_cold)
+   * - ``reset_in_packet``
+     - reset at 233.1 ns (was 295.6 ns), judged from 290 to 340 ns (was 350
+       to 400 ns)
+     - peak 3.851 V; gate 25 uV and drain current -0.011 uA after the reset
+     - peak 3.851 V; gate 20 uV and drain current -0.032 uA after the reset
+
+Two step limits were tried and undone, because the on-time moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 4 ps print step alone
+     - 20 ps step limit
+   * - ``core``
+     - 15.513 dBm, 61.65 %, on-time 39.90 %
+     - 15.505 dBm, 61.63 %, on-time 40.38 %
+   * - ``on_time_mismatch`` (no mismatch)
+     - on-time 40.29 %
+     - on-time 39.98 %
+
+Both measured the on-time then as the time average of vgs above 1.0 V, which
+moves by up to half a step at each edge. ``pa``, ``core`` and
+``on_time_mismatch`` now take it from the interpolated crossings of 1.0 V over
+19 whole cycles. ``pa`` with the 20 ps limit and the crossings gave 15.618 dBm,
+61.79 %, on-time 40.02 % and 3.401 V at tt, against 15.621 dBm, 61.82 %,
+40.03 % and 3.403 V from the deck before both changes, on the committed
+circuit. With the crossings, ``on_time_mismatch`` gave the same on-time with the 20 ps
+limit (table above) and keeps it; ``core`` keeps the 4 ps step.
 
 Crossings of the ranges
 -----------------------
