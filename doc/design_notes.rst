@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing inswing, with its cause and the fix.
-Figures name the run that gave them, and all come from the schematic, because
-no block is drawn yet.
+Figures name the run that gave them. Those from before the core was drawn come
+from the schematic; from the note "Whole-chain runs five times slower with the
+extracted core" on, the core in every run is Magic's extraction (its fingers
+merged) and the other blocks are schematic, unless the note says otherwise.
 
 Driver delay line too slow to switch
 ------------------------------------

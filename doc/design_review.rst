@@ -224,7 +224,10 @@ Findings from the first cut's waveforms
      - ``carrier_loss_peak_drain_voltage``,
        ``vdd_loss_peak_drain_voltage``; ``band`` prints the limit's output at
        860, 915 and 960 MHz and ``pa`` at 915 MHz
-     - N2_TODAY
+     - both peaks met: 4.09 V and 4.22 V worst; the limit's output stays
+       at 0.07 to 0.90 V in ``pa`` at 915 MHz, but reaches 1.26 V of 3.6 V at
+       860 MHz at ff_cold (recorded runs); a stuck carrier is ended by the
+       timer, so the one-shot's own set time was not measured
    * - N3
      - The clamp cannot hold the switch gate against the last stage, so a
        stuck carrier in a vdd ramp or a reset rang the drain to 11.0 V.
@@ -264,7 +267,7 @@ Findings from the first cut's waveforms
      - Sharper shifter edges (N4), and the split by stage recorded.
      - ``supply_power``, ``power_added_efficiency`` (stretch);
        ``driver_split`` (recorded run)
-     - ``pa`` gives 63.9 mW of driver supply at tt; the recorded
+     - ``pa`` gives 63.8 mW of driver supply at tt; the recorded
        split (schematic core) puts 26.4 mW in the core's last stage and 22.3
        mW in the driver's taper; PAE 28.6 % (stretch, missed); no sizing
        change made
@@ -278,7 +281,8 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - N7_TODAY
+     - 33.3 minutes in a fresh clone (251 minutes of CPU): over the
+       30-minute aim
 
 On-time budget
 --------------

@@ -14,7 +14,9 @@ Carrier lost and restored in a packet
 
 ``make records`` runs ``carrier_gap`` at tt: the whole chain from the 0 dBm
 carrier, which stops at cycle 100 (109.3 ns) and comes back at cycle 146
-(159.6 ns), with the loop settled before the gap. The loop freezes once its
+(159.6 ns), with the loop settled before the gap; it was made with the on-time
+limit's discharge device at 1.1 um, before it became 0.9 um (the limit is idle
+at tt). The loop freezes once its
 carrier detector sees no pulse, so its control holds through the gap.
 
 .. list-table::
@@ -47,7 +49,8 @@ Driver supply by stage
 ``make records`` runs ``driver_split`` at tt with ``--schematic``, because the
 device currents are read by instance name, which only the schematic netlist
 keeps; so the core here is its schematic with no wiring loads, and the total
-is 5 mW under the 63.9 mW that ``pa`` gives with the extracted core. Each
+is 5 mW under the 63.8 mW that ``pa`` gives with the extracted core. It was
+made with the limit's discharge device at 1.1 um. Each
 figure is the pfet's average drain current over the last 20 cycles times vdrv.
 
 .. list-table::
@@ -92,11 +95,11 @@ cycles; a pulse that the limit ends takes it to vdrv.
      - spread
      - limit output at 860 / 915 / 960 MHz
    * - tt (CI)
-     - 15.99 dBm
-     - 15.87 dBm
-     - 15.81 dBm
+     - 15.77 dBm
+     - 15.62 dBm
+     - 15.55 dBm
      - 0.21 dB
-     - see the README
+     - 0.19 / 0.14 / 0.12 V
    * - ss_hot
      - 13.36 dBm
      - 13.17 dBm
@@ -122,8 +125,7 @@ cycles; a pulse that the limit ends takes it to vdrv.
      - 0.19 dB
      - 1.26 / 0.90 / 0.64 V
 
-The tt row is from the schematic-core run named in the README only for its
-shape; the CI figure at tt is the README's. ss_hot and ss_cold were run with
+The tt row is from the fresh-clone CI run that the README names. ss_hot and ss_cold were run with
 the limit's discharge device at 1.1 um; ff_hot and ff_cold with the committed
 0.9 um, after the 1.1 um device took the limit's output to 1.99 V at 860 MHz
 at ff_cold (17.438 dBm against 17.445 dBm now). At ff_cold the output still
@@ -256,7 +258,8 @@ low supply, and passives against transistors (resistors and capacitors high
 with ff, low with ss).
 
 The run below is that command with ``-j 2``, on the committed circuit except
-that ``core`` then had a 20 ps step limit (since undone, see above). The
+that ``core`` then had a 20 ps step limit (since undone, see above) and the
+on-time limit's discharge device was 1.1 um (now 0.9 um). The
 receiver and level shifter figures match the run of the same command made
 before the driver and core changed, to the printed digits for the loop and the
 shifter.

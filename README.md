@@ -1,50 +1,99 @@
 # inswing
 
-inswing is an 860 to 960 MHz class-E_VV power amplifier hard macro on SKY130 for the sub-GHz transmitter of industrial and automotive sensor nodes. A 0 dBm carrier is squared by a self-biased receiver, lifted from the 1.8 V core supply to the 3.3 V driver supply, and drives a 1 mm thick-oxide switch with a MIM shunt. The drain leaves the die through a bond wire into a dc-feed inductor and a two-section LC ladder that holds the fundamental load flat across the band. A sequencer clocked at 32 MHz brings the blocks out of power-down one clock apart, so the wake-up time is set to the nanosecond, and takes them back in reverse order.
+inswing is an 860 to 960 MHz class-E_VV power amplifier hard macro on SKY130 for the sub-GHz transmitter of industrial and automotive sensor nodes. A 0 dBm carrier is squared by a self-biased receiver, lifted from the 1.8 V core supply to the 3.3 V driver supply by a pulsed level shifter, and drives a 1 mm thick-oxide switch with a 5.1 pF MIM shunt. The driver ends each on-phase with a timer whose current an on-time loop sets, so the switch is on for 40 % of the period at every corner, and a one-shot ends any pulse that runs long, whatever the supplies, hold or the clamp do. The drain leaves the die through a bond wire into a dc-feed inductor and a two-section LC ladder that holds the fundamental load flat across the band. A sequencer clocked at 32 MHz brings the blocks out of power-down one clock apart, so the wake-up time is set to the nanosecond, and takes them back in reverse order.
 
 ```
-        core vdd 1.8 V                       driver vdrv 3.3 V                                 board
-rf_in --| |--[receiver]--[level shifter]--[driver: gate 1, narrowing, gate 2, taper]--[core: last stage, switch, shunt]--drain--L_feed--vdrain
-                |    (own ground vss_rx)                        |  hold                    | gate                 '--L1--+--L2--+--C_block--50 ohm
-                |                                               '----------[clamp]---------'                              C1     C2
+        core vdd 1.8 V                          driver vdrv 3.3 V                                       board
+rf_in --| |--[receiver]--[level shifter]--[driver: gate 1, timer, gate 2 + limit, taper]--[core: last stage, switch, shunt]--drain--L_feed--vdrain
+                |   (own ground vss_rx)            |      ^ control          |  hold                  | gate                 '--L1--+--L2--+--C_block--50 ohm
+                |                                  |   [on-time loop]<-------+--------------------------+                              C1     C2
+                |                                  |                         '----------[clamp]---------'
 clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off, ready
 ```
 
 ## Results
 
-First cut, every block as transistors from the kit, judged on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The figures are from the whole `signoff run signoff/inswing.toml` that `.ci/run` made in a fresh clone; "worst" is the worst of the corners tt, ss and ff at -40 C and 125 C. Rows marked "own row" are the project's, from the design review.
+The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that `signoff run` made of both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
-| row | limit | worst | where | typical (tt) |
-|---|---|---|---|---|
-| output power, 915 MHz | at least 13 dBm | 14.85 dBm | ss_cold | 15.53 dBm |
-| drain efficiency, 915 MHz | at least 40 % | 47.8 % | ss_hot | 64.3 % |
-| output power spread, 860 to 960 MHz | at most 1.0 dB | | | 0.27 dB |
-| peak drain voltage at 2.0 V | at most 5.0 V | 4.32 V | ff_cold | 3.90 V |
-| power-down current, all supplies | at most 5 uA | 0.61 uA | ff_hot | 0.23 uA |
-| wake-up to within 0.5 dB | at most 200 ns | 139.9 ns | ss_hot | 135.5 ns |
-| total supply power | at most 140 mW | | | 119.7 mW |
-| PAE (stretch) | at least 35 % | | | 29.0 % (missed) |
-| whole circuit with sequencer, output power | at least 13 dBm | 14.85 dBm | ss_cold | 15.52 dBm |
-| receiver loop phase margin | at least 60 deg | 80.9 deg | ss_cold | 85.1 deg |
-| receiver start-up | at most 60 ns | 24.0 ns | ss_hot | 18.6 ns |
-| receiver duty, 30 mismatch samples | 47 to 53 % | 50.3 to 51.1 % | tt | |
-| switch on-time at 1.0 V (own row) | 38 to 42 % | 37.2 to 60.6 % | ff_hot, ss_hot | 41.0 % |
-| peak drain voltage over wake-up and shut-down at 2.0 V (own row) | at most 5.0 V | 4.36 V | ff_cold | 3.95 V |
-| switch gate after the carrier stops (own row) | within 0.5 V | 5 uV | ff_cold | 4 uV |
-| peak drain voltage when the carrier stops, 2.0 V (own row) | at most 5.0 V | 6.00 V (missed) | ss_cold | 4.30 V |
-| switch gate with vdd absent, state preset on (own row) | within 0.5 V | 0.5 uV | ss_cold | 0.14 uV |
-| peak drain voltage while vdd ramps to zero (own row) | at most 5.0 V | 14.7 V (missed) | ff_cold | 10.5 V (missed) |
-| level shifter skew (own row) | within 20 ps | 17.6 ps | ff_cold | 6.5 ps |
+| row | limit | worst | where | margin | typical (tt) |
+|---|---|---|---|---|---|
+| output power, 915 MHz | at least 13 dBm | 13.17 dBm | ss_hot | 0.17 dB | 15.62 dBm |
+| drain efficiency, 915 MHz | at least 40 % | 53.6 % | ss_hot | 13.6 points | 61.8 % |
+| output power spread, 860 to 960 MHz | at most 1.0 dB | 0.21 dB | tt only | 0.79 dB | 0.21 dB |
+| peak drain voltage at 2.0 V | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.76 V |
+| power-down current, all supplies | at most 5 uA | 0.62 uA | ff_hot | 4.38 uA | 0.23 uA |
+| wake-up to within 0.5 dB | at most 200 ns | 163.9 ns | ss_hot | 36.1 ns | 138.8 ns |
+| total supply power | at most 140 mW | 123.8 mW | tt only | 16.2 mW | 123.8 mW |
+| PAE (stretch row) | at least 35 % | 28.7 % (missed) | tt only | 6.3 points short | 28.7 % |
+| whole circuit with sequencer, typical | at least 13 dBm | 15.62 dBm | tt only | 2.62 dB | 15.62 dBm |
+| whole circuit with sequencer, output power | at least 13 dBm | 13.16 dBm | ss_hot | 0.16 dB | 15.62 dBm |
+| receiver loop phase margin | at least 60 deg | 86.0 deg | ss_cold | 26.0 deg | 88.0 deg |
+| receiver start-up | at most 60 ns | 26.2 ns | ss_hot | 33.8 ns | 18.6 ns |
+| receiver duty, 30 mismatch samples | 47 to 53 % | 50.11 to 50.91 % | tt, 30 samples | 2.09 points |  |
+| core alone, output power (inswing_core) | at least 13 dBm | 13.46 dBm | ss_hot | 0.46 dB | 15.51 dBm |
+| switch on-time at 1.0 V (own row) | 38 to 42 % | 39.21 to 40.45 % | ss_hot, ff_hot | 1.21 points | 40.02 % |
+| on-time loop phase margin (own row) | at least 60 deg | 62.9 deg | ss_hot | 2.9 deg | 80.6 deg |
+| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.55 to 40.53 % | tt, 30 samples | 1.47 points |  |
+| peak drain voltage over wake-up and shut-down at 2.0 V (own row) | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.85 V |
+| peak drain voltage when the carrier stops, 2.0 V (own row) | at most 5.0 V | 4.09 V | ff_cold | 0.91 V | 3.88 V |
+| switch gate after the carrier stops, 2.0 V (own row) | within 0.5 V | 1.1 uV | ff_hot | over five decades | 0.9 uV |
+| drain current after the carrier stops, 2.0 V (own row) | within 1 mA | 0.21 uA | ff_hot | over three decades | 0.002 uA |
+| switch gate with vdd absent, state preset on (own row) | within 0.5 V | 0.14 uV | ff_hot | over five decades | 0.05 uV |
+| switch gate after vdd ramps to zero (own row) | within 0.5 V | 0.19 uV | ff_hot | over five decades | 0.06 uV |
+| peak drain voltage while vdd ramps to zero (own row) | at most 5.0 V | 4.22 V | ff_hot | 0.78 V | 3.59 V |
+| peak drain voltage on a reset in a packet, 2.0 V (own row) | at most 5.0 V | 4.05 V | ff_cold | 0.95 V | 3.85 V |
+| level shifter skew (own row) | within 20 ps | -13.2 ps | ff_cold | 6.8 ps | -2.4 ps |
+| sequencer outputs off their clock edges (own row) | 0 | 0 | tt |  | 0 |
 
-The model, the sequencer's own bench, reset test and flow, and the drawn core are not built yet. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.31 V (ff_hot) and 0.90 V (ff_cold) of vdrv, and `band` at tt 0.19, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
 
-Against the aims for this first cut at tt: output power 15.5 dBm (aim 15), drain efficiency 64 % (aim 60), peak drain voltage 3.90 V at 2.0 V (aim 4.8), supply power 120 mW (under 140), wake-up 135.5 ns (under 200) and receiver duty 50.3 to 51.1 % over mismatch (47 to 53) are all reached.
+The PAE row is a stretch row and is missed. Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet, and two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot).
+
+### The drawn core
+
+`signoff run signoff/inswing_core.toml` ends in SIGNOFF PASS: DRC (KLayout deck and Magic), LVS (netgen), extraction, `core_output_power` at every corner and the planted layout fault, which LVS catches. The core is 6834.9 um² with 943.6 fF of extracted wiring capacitance (`inswing_core.wiring_fF`), 459 fF of it from drain to vss. Its own bench drives the core's input from a vdrv-level pulse with 120 ps edges through 65 ohm into the board network:
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| `core_output_power` (at least 13 dBm) | 15.51 | 13.46 | 14.15 | 16.59 | 17.09 |
+
+![core layout](doc/inswing_core_layout.png)
+
+`make layout-png` writes the picture from the GDS (`layout/layout_png.py`).
+
+### Change from the schematic core
+
+The same rows with every block as its schematic (`signoff sim signoff/inswing.toml pa band --schematic`, the core with no wiring loads), against the figures above with the core extracted:
+
+| row | netlist | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| output power (dBm) | schematic core | 15.87 | 13.50 | 14.82 | 16.59 | 17.51 |
+| | extracted core | 15.62 | 13.17 | 14.55 | 16.35 | 17.30 |
+| | change | -0.25 | -0.33 | -0.27 | -0.24 | -0.21 |
+| drain efficiency (%) | schematic core | 64.0 | 56.2 | 63.0 | 62.6 | 68.6 |
+| | extracted core | 61.8 | 53.6 | 60.5 | 61.0 | 66.9 |
+| | change | -2.2 | -2.6 | -2.5 | -1.6 | -1.7 |
+| output power spread (dB, tt only) | schematic core | 0.18 | | | | |
+| | extracted core | 0.21 | | | | |
+| | change | +0.03 | | | | |
+
+The schematic-core run was made with the on-time limit's discharge device at 1.1 um, before it became 0.9 um; the limit is idle in these runs except at ff_cold, where the change moved output power by 0.007 dB in `band`.
+
+### Driver supply
+
+`pa` gives the driver supply as a whole (63.8 mW at tt with the extracted core). Device currents are read by instance name, which only the schematic netlist keeps, so the split by stage is the recorded run `driver_split` (`make records`, schematic core, 58.9 mW in all at tt): the core's last stage 26.4 mW, the driver's output stage 16.1 mW and the stage before it 6.2 mW, the last carrier gate 2.7 mW, the carrier inverter 1.5 mW, and the input inverters, timer, on-time loop, latches and limit 6.0 mW. No sizing change was made against it yet, and PAE stays under its stretch row.
+
+### CI time
+
+`.ci/run` in a fresh clone with an empty HOME took 33.3 minutes on 8 cores (251 minutes of CPU), which is over the 30-minute aim. The whole amplifier's rows took 30.8 minutes, with the core's own configuration (about 3 minutes of DRC, LVS, extraction, its bench at five corners and its layout fault) running beside them, and the planted power-down fault 2.1 minutes after them. The earlier fresh-clone run, before the last cuts, took 33.5 minutes. The longest benches are `wakeup`, `wakeup_peak` and `reset_in_packet` (about 6 to 7 minutes a corner each, with the sequencer in Icarus) and the 30 samples of `on_time_mismatch`. What was cut, and shown to give the same figures, is in `doc/recorded_runs.rst`; a whole-chain run now costs 0.8 to 1.3 s of CPU a simulated nanosecond, against about 0.3 s for the first cut, and 251 minutes of CPU on 8 cores is 31.4 minutes even if perfectly packed.
+
+`.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, pytest and gdstk into `build/venv`), needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
 ## Getting started
 
-The project needs the tools of this machine's kind: ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine's kind: ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic and netgen (through `signoff`), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk (installed into `build/venv` by the first command), and `signoff`, the sign-off command. `signoff` judges every row of the specification, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the main bench at typical (builds the sequencer and a Python environment in `build/` first):
+Run the main bench at typical (builds the sequencer, the core's layout and its extraction, and a Python environment in `build/` first):
 
 ```
 make pa
@@ -61,15 +110,17 @@ make test
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, the analog top and the board network |
+| `layout/` | the core's layout script (gdstk), the merge of its extracted fingers, the picture of the layout, and their make rules |
 | `rtl/` | the sequencer in SystemVerilog, and its build rules |
-| `benches/` | plain ngspice decks, one for each row, and the envelope post script of `wakeup` |
+| `benches/` | plain ngspice decks, their shared set-up includes, and the envelope post script of `wakeup` |
 | `sizing/` | the class-E_VV design-set solver, the ladder synthesis and the device sweeps (`make sizing`) |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest of the solver and the post script, and the planted faults |
-| `doc/` | design review, design notes and recorded runs |
+| `signoff/` | the two configurations, the copies of the locked limits and the pending list |
+| `records/` | the configuration of the crossings of the ranges (`make crossings`) |
+| `tests/` | pytest of the solver, the post script and the finger merge, and the planted faults |
+| `doc/` | design review, design notes, recorded runs and the layout picture |
 
 ## Tests
 
-`make test` runs pytest on the sizing code and the wakeup post script, builds the sequencer from source, and runs `signoff run` whole on each configuration in `signoff/`. The planted fault (`tests/faults/clamp_bleed_to_vdrv.patch`) returns the clamp's bleed resistor to vdrv, and must turn the power-down row into a miss.
+`make test` runs pytest on the sizing code, the wakeup post script and the finger merge, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Two planted faults are patches that `signoff` applies to a copy: `tests/faults/clamp_bleed_to_vdrv.patch` returns the clamp's bleed resistor to vdrv and must turn the power-down row into a miss, and `tests/faults/switch_gate_bar_short.patch` draws the switch's gate bar one finger short, which LVS must catch.
 
-`.ci/run` in a fresh clone with an empty HOME took 21 minutes on 8 cores (148 minutes of CPU). Of that, the rows took 17 minutes and the planted fault 4. The longest single bench is `wakeup`, about 4.5 minutes a corner with the sequencer in Icarus. `make records` runs the recorded runs of the design review, which no row uses (see `doc/recorded_runs.rst`).
+`make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; both are recorded in `doc/recorded_runs.rst`, and neither is part of CI.
