@@ -211,7 +211,7 @@ Findings from the first cut's waveforms
      - ``wakeup_peak_drain_voltage`` at 2.0 V at every corner;
        ``on_time_stability``; ``carrier_gap`` (recorded run)
      - ``wakeup_peak_drain_voltage`` met, 4.08 V worst (ff_cold);
-       ``on_time_stability`` met, 63.0 deg worst (ss_hot); in
+       ``on_time_stability`` met, 62.9 deg worst (ss_hot); in
        ``carrier_gap`` the control moved 14 mV over a 50 ns gap
    * - N2
      - No valid setting was found for a fixed on-time limit, and one long
@@ -246,9 +246,9 @@ Findings from the first cut's waveforms
        notes).
      - ``level_shifter_skew``; ``level_shifter`` prints its swing, edges and
        output as vdd sags at every corner
-     - skew met at every corner and crossing, -13.2 to 10.3 ps over
-       the crossings; edges at most 194 ps (ss_hot, low passives); the output
-       falls to within 0.1 mV of ground as vdd sags
+     - skew met at every corner and crossing (-13.2 to 10.3 ps); edges
+       at most 194 ps at the five corners and the crossings, against a quarter
+       period of 273 ps; the output ends within 0.1 mV of ground as vdd sags
    * - N5
      - The receiver's last pulse lasted 1.52 ns at ss_cold against 0.53 ns
        when the carrier stopped.
@@ -258,8 +258,9 @@ Findings from the first cut's waveforms
        behind it.
      - ``carrier_loss_peak_drain_voltage``; ``carrier_loss`` prints the last
        and the normal pulse width
-     - met: 4.08 V worst (ff_cold); last pulse 0.546 to 0.573 ns
-       against normal pulses of 0.540 to 0.573 ns
+     - met: 4.09 V worst (ff_cold); last pulse 0.542 to 0.573 ns
+       against normal pulses of 0.541 to 0.573 ns, at most 1.1 ps longer
+       (ff_hot)
    * - N6
      - The driver supply took 63 mW at tt, 19.1 mW of it for the switch
        gate's own charge; PAE 29.0 % against the 35 % stretch row.
