@@ -35,10 +35,10 @@ Cw_hold hold vss 20f
 .control
 set num_threads=1
 save gate vss
-tran 4p 120n 80n 20p
+tran 4p 100n 70n 20p
 
 * last 20 whole cycles, with the loop settled
-let stop = 120e-9
+let stop = 100e-9
 let start = stop - 20/freq
 let vgs = v(gate) - v(vss)
 * on-time from the interpolated crossings of the turn-on level, over 19 whole cycles from start

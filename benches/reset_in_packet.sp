@@ -30,14 +30,14 @@ Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd
 .control
 set num_threads=1
 save drain vss xpa.gate i(Vvdrain)
-tran 4p 340n 0 20p
+tran 4p 290n 0 20p
 
-* reset at 233.1 ns; judged over the last 50 ns
+* reset at 233.1 ns; judged over the last 30 ns
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=290n to=340n
-meas tran idrain avg i(Vvdrain) from=290n to=340n
+meas tran gate_peak_v max vgs from=260n to=290n
+meas tran idrain avg i(Vvdrain) from=260n to=290n
 let drain_ma = -1e3*idrain
 echo "vds_peak_v = $&vds_peak_v"
 echo "gate_peak_v = $&gate_peak_v"

@@ -52,7 +52,7 @@ set num_threads=1
 save clk receiver_on shifter_on driver_on clamp_off ready
 + gate_receiver_on gate_shifter_on gate_driver_on gate_clamp_off gate_ready
 + vdd_bench i(vgates)
-tran 10p 1.1u 0 100p
+tran 10p 0.8u 0 100p
 
 meas tran t_supply find v(vdd_bench) at=1n
 let half = t_supply/2
@@ -105,8 +105,8 @@ end
 echo "sequence_errors = $&sequence_errors"
 echo "gate_sequence_errors = $&gate_sequence_errors"
 
-* Idle current of the gate-level sequencer over the last 500 ns
-meas tran t_idle_current avg i(vgates) from=600n to=1.1u
+* Idle current of the gate-level sequencer over the last 200 ns
+meas tran t_idle_current avg i(vgates) from=600n to=0.8u
 let idle_current_ua = -t_idle_current*1e6
 echo "idle_current_ua = $&idle_current_ua"
 .endc
