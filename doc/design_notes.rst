@@ -432,6 +432,19 @@ at a 4 ps step) took 38 minutes of CPU, and the two wake-up benches 65. The
 mismatch run now takes its on-time from crossings with a 20 ps step limit,
 ``wakeup`` has a seven-clock packet, ``wakeup_peak`` ends 70 ns after the
 withdrawal, the project's rows are ordered with the longest runs first, and
-``make signoff`` runs the two configurations side by side. Each change was
-shown to give the same figures (``doc/recorded_runs.rst``); the README gives
-the time of the run after them.
+``make signoff`` runs the two configurations side by side: the next run took
+33.3 minutes (251 minutes of CPU). A second round cut ``on_time_mismatch`` to
+100 ns, ``reset_in_packet`` to 290 ns, ``sequencer_timing`` to 0.8 us and
+``wakeup_peak`` to 45 ns after the withdrawal; shortening ``vdd_loss`` moved
+its gate figure and was undone. Each change was shown to give the same judged
+figure (``doc/recorded_runs.rst``); the README gives the time of the run
+after them.
+
+That run took 34.5 minutes (257 minutes of CPU): the cuts did not show on this
+machine, where the CPU of the same benches varies by a few percent from run to
+run. The 30-minute aim is not met. 257 minutes of CPU on 8 cores is 32
+minutes even if perfectly packed, so what is left is about a sixth less
+simulation: fewer devices in the whole-chain benches (the on-time loop and the
+receiver hold 105 of the 216 transistors), or the wake-up, wake-up-peak and
+reset runs, which all spend their first 190 ns bringing the amplifier up
+through the sequencer, sharing one run.

@@ -282,8 +282,8 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 33.3 minutes in a fresh clone (251 minutes of CPU): over the
-       30-minute aim
+     - 34.5 minutes in a fresh clone (257 minutes of CPU): over the
+       30-minute aim, not mended
 
 On-time budget
 --------------

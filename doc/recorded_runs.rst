@@ -198,6 +198,16 @@ others on the committed one:
      - 20 ps step limit, with the on-time from crossings in both
      - 39.99 %
      - 40.01 %
+   * - ``on_time_mismatch`` (no mismatch)
+     - 100 ns, on-time over 19 cycles from 78 ns (was 120 ns and 98 ns)
+     - 39.993 %
+     - 39.977 %
+   * - ``sequencer_timing``
+     - 0.8 us, idle current over the last 200 ns (was 1.1 us and 500 ns)
+     - 0 errors in RTL and gates, every edge time the same; idle current
+       0.220 uA
+     - 0 errors in RTL and gates, every edge time the same; idle current
+       0.206 uA (printed only, no row)
 
 At 2.0 V of drain supply (``--at vdrain=2.0``), for the rows that are judged
 there:
@@ -218,6 +228,20 @@ there:
      - shut-down to 70 ns after the withdrawal (was 102.5 ns)
      - 3.851 V (tt), 4.078 V (ff_cold)
      - 3.851 V (tt), 4.078 V (ff_cold)
+   * - ``wakeup_peak``, at ff_cold
+     - shut-down to 45 ns after the withdrawal (was 70 ns)
+     - 4.078 V (the CI run the README names before this change)
+     - 4.078 V
+   * - ``reset_in_packet``, at ff_cold
+     - judged from 260 to 290 ns, the run ending at 290 ns (was 290 to 340 ns)
+     - peak 4.053 V; after the reset, gate 21 uV and drain current 0.03 uA
+     - peak 4.053 V; after the reset, gate 173 uV and drain current -1.3 uA
+       (printed only; the row is the peak)
+   * - ``vdd_loss``, at tt and ff_hot
+     - 300 ns, judged from 250 ns (was 400 ns from 300 ns), tried and undone
+     - peak 3.589 V and 4.216 V; gate 0.06 uV and 0.19 uV afterwards
+     - peaks the same; gate 0.48 uV and 3.7 uV: the gate row's figure moves,
+       so the deck keeps 400 ns
    * - ``reset_in_packet``
      - reset at 233.1 ns (was 295.6 ns), judged from 290 to 340 ns (was 350
        to 400 ns)

@@ -33,7 +33,7 @@ The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that
 | core alone, output power (inswing_core) | at least 13 dBm | 13.46 dBm | ss_hot | 0.46 dB | 15.51 dBm |
 | switch on-time at 1.0 V (own row) | 38 to 42 % | 39.21 to 40.45 % | ss_hot, ff_hot | 1.21 points | 40.02 % |
 | on-time loop phase margin (own row) | at least 60 deg | 62.9 deg | ss_hot | 2.9 deg | 80.6 deg |
-| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.55 to 40.53 % | tt, 30 samples | 1.47 points |  |
+| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.52 to 40.50 % | tt, 30 samples | 1.50 points |  |
 | peak drain voltage over wake-up and shut-down at 2.0 V (own row) | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.85 V |
 | peak drain voltage when the carrier stops, 2.0 V (own row) | at most 5.0 V | 4.09 V | ff_cold | 0.91 V | 3.88 V |
 | switch gate after the carrier stops, 2.0 V (own row) | within 0.5 V | 1.1 uV | ff_hot | over five decades | 0.9 uV |
@@ -85,7 +85,7 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-`.ci/run` in a fresh clone with an empty HOME took 33.3 minutes on 8 cores (251 minutes of CPU), which is over the 30-minute aim. The whole amplifier's rows took 30.8 minutes, with the core's own configuration (about 3 minutes of DRC, LVS, extraction, its bench at five corners and its layout fault) running beside them, and the planted power-down fault 2.1 minutes after them. The earlier fresh-clone run, before the last cuts, took 33.5 minutes. The longest benches are `wakeup`, `wakeup_peak` and `reset_in_packet` (about 6 to 7 minutes a corner each, with the sequencer in Icarus) and the 30 samples of `on_time_mismatch`. What was cut, and shown to give the same figures, is in `doc/recorded_runs.rst`; a whole-chain run now costs 0.8 to 1.3 s of CPU a simulated nanosecond, against about 0.3 s for the first cut, and 251 minutes of CPU on 8 cores is 31.4 minutes even if perfectly packed.
+`.ci/run` in a fresh clone with an empty HOME took 34.5 minutes on 8 cores (257 minutes of CPU), which is over the 30-minute aim; it is not mended. The whole amplifier's rows took 31.2 minutes, with the core's own configuration (about 3 minutes of DRC, LVS, extraction, its bench at five corners and its layout fault) running beside them, and the planted power-down fault 2.9 minutes after them. The run before the last round of cuts took 33.3 minutes (251 minutes of CPU), and the one before that 33.5 minutes, so the last cuts, about 16 minutes of CPU by their own runs, did not show in the total on this machine. The longest benches are `wakeup`, `wakeup_peak` and `reset_in_packet` (about 5 to 7 minutes a corner each, with the sequencer in Icarus) and the 30 samples of `on_time_mismatch`. What was cut, and shown to give the same judged figures, is in `doc/recorded_runs.rst`. A whole-chain run now costs 0.8 to 1.3 s of CPU a simulated nanosecond, against about 0.3 s for the first cut, and 257 minutes of CPU on 8 cores is 32 minutes even if perfectly packed, so the aim needs about a sixth less simulation, not a better order. The figures in the table come from this run; the run before it gave the same figures to the printed digits except `on_time_mismatch`, whose bench it shortened (39.55 to 40.53 % there).
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, pytest and gdstk into `build/venv`), needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
