@@ -326,7 +326,7 @@ Whole-chain runs five times slower with the extracted core
 -----------------------------------------------------------
 
 Magic extracts each finger of the core as its own transistor: 100 switch
-fingers and 67 in the last stage, against two instances with ``nf`` and ``m``
+fingers and 66 in the last stage, against two instances with ``nf`` and ``m``
 in the schematic. With them and the on-time loop, one ``pa`` run took about
 300 s at ss_hot (``signoff sim signoff/inswing.toml pa --corner ss_hot``),
 against about 40 s for the first cut, and the CI run that first simulated the
@@ -334,7 +334,7 @@ extracted core took 54 minutes. Fingers with the same model, sizes, gate,
 bulk and channel nets are one device with ``m`` fingers, and with no
 resistance extracted they are exactly in parallel. ``layout/merge_parallel.py``
 writes Magic's extraction (``signoff extract``) with each such group merged
-into one instance, 167 transistors into 7, and the MIM and the wiring
+into one instance, 166 transistors into 6, and the MIM and the wiring
 capacitors unchanged; ``signoff/inswing.toml`` simulates that netlist through
 ``extracted``, and ``signoff/inswing_core.toml`` keeps Magic's own. A ``pa``
 run at tt then took 150 s. The explicit 20 ps step limit of ``pa``, ``band``,
