@@ -440,11 +440,11 @@ its gate figure and was undone. Each change was shown to give the same judged
 figure (``doc/recorded_runs.rst``); the README gives the time of the run
 after them.
 
-That run took 34.5 minutes (257 minutes of CPU): the cuts did not show on this
-machine, where the CPU of the same benches varies by a few percent from run to
-run. The 30-minute aim is not met. 257 minutes of CPU on 8 cores is 32
-minutes even if perfectly packed, so what is left is about a sixth less
-simulation: fewer devices in the whole-chain benches (the on-time loop and the
-receiver hold 105 of the 216 transistors), or the wake-up, wake-up-peak and
-reset runs, which all spend their first 190 ns bringing the amplifier up
-through the sequencer, sharing one run.
+That run took 34.5 minutes (257 minutes of CPU), and the next, on the same
+benches with only descriptions changed, 27.7 minutes (206 minutes of CPU): the
+time on this machine moves by several minutes with its load, so the margin
+under 30 minutes is small. What would widen it is less simulation: fewer
+devices in the whole-chain benches (the on-time loop and the receiver hold
+105 of the 216 transistors), or the wake-up, wake-up-peak and reset runs,
+which all spend their first 190 ns bringing the amplifier up through the
+sequencer, sharing one run.

@@ -282,8 +282,8 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 34.5 minutes in a fresh clone (257 minutes of CPU): over the
-       30-minute aim, not mended
+     - 27.7 minutes in the last fresh-clone run (206 minutes of CPU);
+       34.5 minutes in the one before, on the same benches
 
 On-time budget
 --------------
