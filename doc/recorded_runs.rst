@@ -131,8 +131,24 @@ the limit's discharge device at 1.1 um; ff_hot and ff_cold with the committed
 at ff_cold (17.438 dBm against 17.445 dBm now). At ff_cold the output still
 rises to 1.26 V at the end of the longest normal pulses, so the limit sits
 close above them there. At ss_hot, 960 MHz gives 11.18 dBm, 2 dB under 915
-MHz; no row judges output power off 915 MHz or flatness off tt, the cause was
-not looked for, and it is listed in ``signoff/pending`` as ``band_ss_hot``.
+MHz; no row judges output power off 915 MHz or flatness off tt, and it is
+listed in ``signoff/pending`` as ``band_ss_hot``.
+
+To find where the power goes, ``pa`` was run twice at ss_hot in a scratch
+copy with its frequency parameter set to 960 MHz, saving the loop's control,
+the driver's ``cut`` and the switch gate. It gave 11.20 dBm (the same as
+``band``), 47.3 % drain efficiency and a switch on-time of 30.3 % against
+39.2 % at 915 MHz, with the limit idle (0.06 V). The loop's control settled at
+0.81 V by 60 ns and stayed there, far from either rail. Over the last 19
+cycles the switch gate peaked at 2.31 to 2.34 V of the 3.0 V vdrv, and
+``cut`` (high when the timer, not the carrier, ends an on-phase) rose only to
+1.36 V, so no on-phase was ended by the timer. At ss_hot the chain shortens
+the carrier's high phase by about 70 ps, and at 960 MHz what is left ends each
+on-phase before the timer and is too short for the taper to charge the
+switch gate fully; the windup guard then keeps the loop from asking for more.
+Nothing was changed; a fix would lengthen the carrier's high phase ahead of
+the timer at the slow corner, and the on-time and peak rows at every corner
+would have to be run again with it.
 
 A stuck carrier
 ---------------
