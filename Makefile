@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 include layout/layout.mk
+include tb/tb.mk
+include flow/flow.mk
 
 .PHONY: all setup build pa test pytest signoff sizing records crossings clean
 

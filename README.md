@@ -124,3 +124,45 @@ make test
 `make test` runs pytest on the sizing code, the wakeup post script and the finger merge, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Two planted faults are patches that `signoff` applies to a copy: `tests/faults/clamp_bleed_to_vdrv.patch` returns the clamp's bleed resistor to vdrv and must turn the power-down row into a miss, and `tests/faults/switch_gate_bar_short.patch` draws the switch's gate bar one finger short, which LVS must catch.
 
 `make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; both are recorded in `doc/recorded_runs.rst`, and neither is part of CI.
+
+## Sequencer verification
+
+The sequencer's logic has three benches of its own in `signoff/inswing.toml`. Each is a command run once (logic has no analog corner) and each is also a make target. The figures below are from the runs made here with `signoff sim signoff/inswing.toml BENCH --corner tt` on the RTL as committed.
+
+| bench | make target | figure | run here |
+|---|---|---|---|
+| sequencer_bench | `make sequencer-bench` | failures | 0 |
+| sequencer_reset | `make sequencer-reset` | unknown_outputs | 0 |
+| sequencer_flow | `make sequencer-flow` | setup_slack_ns, hold_slack_ns, route_violations | 5.57 ns, 0.100 ns, 0 |
+
+### Testbench
+
+`tb/sequencer_tb.sv` runs the RTL in Icarus with the kit's functional model of the clock gate, beside a behavioural model that counts the stages that are on and the clocks since reset release. Every output is compared with the model in the middle of every clock and just after each reset assertion, and every mismatch is printed with its time. The bench also checks that the outputs always form a thermometer code, move by at most one stage a clock in the direction that enable asks for, and change only at a clock edge or a reset assertion, never twice in one time step.
+
+Enable is launched 1 ns after a clock edge, as from a register on the same clock, and rst_n moves at a random point of the cycle. Directed cases come first: enable pulses of 1 to 16, 64 and 200 clocks, reversals at one, two and three stages in both directions, reset at each of the five register values with enable high and with enable low, reset again before the first and before the second clock after release, and enable high at release or launched on each of the first four clocks after it. About 19,000 clocks of random traffic from seed 1 follow. A case that the run did not reach counts as a failure. The whole run is 19,904 clocks and takes about a second.
+
+The bench prints what happens when enable comes within two clocks of reset release. The datasheet asks for enable to be launched on the third clock after release or later.
+
+| enable | first sampled high on clock | receiver_on on clock |
+|---|---|---|
+| high at release | 1 | 3 |
+| launched on the first clock after release | 2 | 3 (one clock late) |
+| launched on the second clock | 3 | 3 |
+| launched on the third clock | 4 | 4 |
+
+An enable pulse of one clock sampled on clock 1 or 2 is lost, because the synchroniser still holds the register clear. No stage glitches or is skipped in any of these cases.
+
+### Reset test
+
+`tb/sequencer_reset_tb.sv` starts with the register, the synchroniser, the clock gate's latch, rst_n and enable all unknown. It asserts reset with enable still unknown, holds it for four clocks, brings enable low half a clock before release and then sends an eight-clock pulse. The same is repeated in the middle of a wake-up. Each output is sampled in the middle of each of the 32 clocks that follow each assertion (64 clocks in all), and every X or Z counts in unknown_outputs. In a scratch copy whose register had no reset the count was 6.
+
+### Flow
+
+`flow/run_flow.py` takes the RTL through the stock OpenROAD flow for sky130hd in `$FLOW_HOME` (synthesis through Yosys' slang frontend) with `flow/config.mk` and `flow/inswing_sequencer.sdc`, and writes everything under `build/flow/`. The SDC gives the 32 MHz clock 0.25 ns of setup and 0.1 ns of hold uncertainty. The inputs enable and rst_n arrive 0.2 ns (least) to 6.25 ns (a fifth of the period) after the clock, as from a register on the same clock. The outputs get a quarter period to settle, and every delay is derated by 5 % early and late. The flow repairs at two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), the kit's Liberty files nearest the specification's ss and ff corners, with 0.1 ns of setup and hold margin and two threads. The script then times `6_final.odb` in one session a corner, with its parasitics extracted again by OpenRCX, and prints the worst slack of the two.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow | 5.57 ns | 0.56 ns |
+| fast | 6.90 ns | 0.100 ns |
+
+The worst setup path is the clock to driver_on against the output budget, and the worst hold path is the synchroniser's first flop into its second. The routed block has 28 cells besides taps and fill, among them 7 port buffers and 4 hold delay gates (two on rst_n, one on enable, one on the synchroniser's output into the register's reset). Detailed routing ends with no violations. The `signoff sim` run took 129 s of wall time and 149 s of CPU on this machine.
