@@ -2,23 +2,14 @@
 
 from dataclasses import dataclass
 import math
+from pathlib import Path
+import sys
 
 import numpy as np
+from scipy.linalg import expm
 
-
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series (small matrices)."""
-    norm = np.linalg.norm(matrix, 1)
-    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
-    scaled = matrix / 2.0**squarings
-    term = np.eye(len(matrix))
-    total = term.copy()
-    for k in range(1, 24):
-        term = term @ scaled / k
-        total = total + term
-    for _ in range(squarings):
-        total = total @ total
-    return total
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.periodic import periodic_start  # noqa: E402
 
 
 @dataclass
@@ -58,9 +49,7 @@ def _periodic_start(duty, g_on, g_off, inductance, feed_loss, drive):
     """Switch voltage and feed current at the closing instant for one set of sources."""
     on = expm(_system(g_on, inductance, feed_loss, *drive) * 2 * math.pi * duty)
     off = expm(_system(g_off, inductance, feed_loss, *drive) * 2 * math.pi * (1 - duty))
-    period = off @ on
-    forced = period[:2, 2:] @ np.array([0.0, 1.0, 1.0])
-    return np.linalg.solve(np.eye(2) - period[:2, :2], forced)
+    return periodic_start([on, off], [0.0, 1.0, 1.0])[:2]
 
 
 def design_set(alpha, duty, m_on, m_off, q, feed_q=math.inf, points=4000):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, replace
 import math
 
 import numpy as np
+from scipy.optimize import minimize
 
 INDUCTOR_Q = 40.0
 Q_FREQUENCY = 915e6
@@ -55,42 +56,6 @@ def ideal_drain_impedance(resistance, reactance, feed, frequency):
     return parallel(2j * math.pi * frequency * feed, resistance + 1j * reactance)
 
 
-def nelder_mead(cost, start, steps, iterations=3000):
-    """Plain Nelder-Mead, bounded by a count of iterations."""
-    points = [np.array(start, float)]
-    for i, step in enumerate(steps):
-        point = np.array(start, float)
-        point[i] += step
-        points.append(point)
-    values = [cost(p) for p in points]
-    for _ in range(iterations):
-        order = np.argsort(values)
-        points = [points[i] for i in order]
-        values = [values[i] for i in order]
-        centroid = np.mean(points[:-1], axis=0)
-        reflected = centroid + (centroid - points[-1])
-        value = cost(reflected)
-        if value < values[0]:
-            expanded = centroid + 2 * (centroid - points[-1])
-            expanded_value = cost(expanded)
-            if expanded_value < value:
-                reflected, value = expanded, expanded_value
-            points[-1], values[-1] = reflected, value
-        elif value < values[-2]:
-            points[-1], values[-1] = reflected, value
-        else:
-            contracted = centroid + 0.5 * (points[-1] - centroid)
-            contracted_value = cost(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for i in range(1, len(points)):
-                    points[i] = points[0] + 0.5 * (points[i] - points[0])
-                    values[i] = cost(points[i])
-    best = int(np.argmin(values))
-    return points[best], values[best]
-
-
 def synthesise(target, shunt_capacitance, band=(860e6, 960e6), centre=915e6,
                start=Network(), iterations=3000):
     """Fit L1, C1, L2, C2 so that the drain sees the target across the band.
@@ -114,9 +79,11 @@ def synthesise(target, shunt_capacitance, band=(860e6, 960e6), centre=915e6,
             error += 1 + abs(second.imag) * 50
         return error
 
-    logs = [math.log(getattr(start, name)) for name in names]
-    best, _ = nelder_mead(cost, logs, [0.3] * 4, iterations)
-    return build(best)
+    logs = np.array([math.log(getattr(start, name)) for name in names])
+    simplex = np.vstack([logs, logs + 0.3 * np.eye(len(names))])
+    best = minimize(cost, logs, method="Nelder-Mead",
+                    options=dict(maxiter=iterations, initial_simplex=simplex, xatol=1e-9, fatol=1e-15))
+    return build(best.x)
 
 
 def flatness(network, target, band=(860e6, 960e6), points=21):
