@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 .PHONY: all setup build pa test pytest signoff sizing records crossings clean
 

@@ -46,6 +46,41 @@ class Result:
 
 
 def gate_waveform(gate, period, time):
+    """The gate's measured waveform, with its on-phase set to the on-time at this period.
+
+    The measured period starts at the rising turn-on crossing. Up to its peak the pulse is
+    the rising edge, which would go on at the peak's level, and after it the falling edge,
+    which stands at that level before it starts. A pulse is the lower of the two, so moving
+    the falling edge shortens or lengthens the pulse as the driver's timer does, and a short
+    pulse falls before it reaches the measured peak. The next rising edge is placed at the end
+    of the new period in the same way.
+    """
+    if gate.shape is None:
+        return trapezoid(gate, period, time)
+
+    measured = gate.shape_period
+    phase = np.arange(len(gate.shape)) * measured / len(gate.shape)
+    peak = int(np.argmax(gate.shape))
+    trough = peak + int(np.argmin(gate.shape[peak:]))
+
+    def rising(t):
+        # from the trough, a period earlier, up to the peak
+        edge_time = np.concatenate((phase[trough:] - measured, phase[:peak + 1]))
+        edge = np.concatenate((gate.shape[trough:], gate.shape[:peak + 1]))
+        return np.interp(t / gate.rise_stretch, edge_time, edge)
+
+    def falling(t):
+        crossing = gate.shape_on_time * measured
+        return np.interp(crossing + (t - crossing) / gate.fall_stretch, phase[peak:trough + 1],
+                         gate.shape[peak:trough + 1])
+
+    shift = (gate.on_time * period) - (gate.shape_on_time * measured)
+    t = np.mod(time, period)
+    pulse = np.minimum(rising(t), falling(t - shift))
+    return np.maximum(pulse, rising(t - period))
+
+
+def trapezoid(gate, period, time):
     """Trapezoid between the gate's low and high levels, with its 10 to 90 % edges.
 
     The rising edge starts at zero. The falling edge is placed so that the gate spends the
@@ -60,19 +95,22 @@ def gate_waveform(gate, period, time):
     return gate.bottom + swing * share
 
 
-def system(board, capacitance, conductance, supply):
-    """State matrix of the drain, bond wires, feed and ladder with the switch at one conductance.
+def system(board, capacitance, conductance, supply, offset=0.0):
+    """State matrix of the drain, bond wires, feed and ladder with the switch linearised.
 
-    The drain bond, the feed and L1 meet at the pad, which carries no capacitance, so their
-    currents are not independent: the bond carries L1's current less the feed's. The two
-    loops through the pad give an inductance matrix for the feed and L1 currents.
+    The switch draws conductance times the drain voltage plus offset. The drain bond, the
+    feed and L1 meet at the pad, which carries no capacitance, so their currents are not
+    independent: the bond carries L1's current less the feed's. The two loops through the
+    pad give an inductance matrix for the feed and L1 currents.
     """
     b = board
     a = np.zeros((8, 8))
 
     bond_current = np.zeros(8)
     bond_current[L1], bond_current[FEED] = 1.0, -1.0
-    a[DRAIN] = (-conductance * np.eye(8)[DRAIN] - bond_current) / capacitance
+    switch_current = np.zeros(8)
+    switch_current[DRAIN], switch_current[ONE] = conductance, offset
+    a[DRAIN] = -(switch_current + bond_current) / capacitance
 
     # supply, feed, L1, C1:  V - v1 = Lf dif + L1 di1 + Rf if + R1 i1
     # drain, bond, L1, C1:   v - v1 = Lb (di1 - dif) + L1 di1 + Rb (i1 - if) + R1 i1
@@ -96,18 +134,34 @@ def system(board, capacitance, conductance, supply):
     return a
 
 
-def solve(parts, frequency, supply, capacitance, steps=512):
-    """Periodic steady state over one period at a fixed shunt capacitance."""
+def solve(parts, frequency, supply, capacitance, steps=512, iterations=30, guess=None):
+    """Periodic steady state over one period at a fixed shunt capacitance.
+
+    The switch's current depends on the drain voltage as well as the gate, so the period is
+    solved by Newton's method on the whole waveform: the switch is linearised about the last
+    drain waveform in each step, the linear periodic problem is solved exactly, and this is
+    repeated until the waveform stops moving. The first pass linearises about the guessed
+    drain waveform (at the step boundaries), or at zero drain voltage.
+    """
     period = 1 / frequency
     dt = period / steps
     edges = np.arange(steps + 1) * dt
-    conductance = parts.switch.at(gate_waveform(parts.gate, period, edges[:-1] + dt / 2))
-
-    # the plateaus repeat one conductance, so each distinct value is exponentiated once
-    values, index = np.unique(conductance, return_inverse=True)
-    distinct = propagators([(system(parts.board, capacitance, g, supply), dt) for g in values])
-    step_matrices = [distinct[i] for i in index]
-    states = trajectory(step_matrices, periodic_start(step_matrices, [1.0]))
+    gate = gate_waveform(parts.gate, period, edges[:-1] + dt / 2)
+    middle = np.zeros(steps) if guess is None else (guess[:-1] + guess[1:]) / 2
+    for _ in range(iterations):
+        current, slope = parts.switch.at(gate, middle)
+        offset = current - slope * middle
+        step_matrices = propagators([(system(parts.board, capacitance, g, supply, i), dt)
+                                     for g, i in zip(slope, offset)])
+        states = trajectory(step_matrices, periodic_start(step_matrices, [1.0]))
+        drain = states[:, DRAIN]
+        moved = np.max(abs((drain[:-1] + drain[1:]) / 2 - middle))
+        middle = (drain[:-1] + drain[1:]) / 2
+        if moved < 1e-6 * supply:
+            break
+    else:
+        raise RuntimeError(f"periodic solution did not settle in {iterations} passes "
+                           f"({moved:.3g} V at the last)")
 
     load_voltage = states[:-1, C2] - states[:-1, BLOCK]
     phasor = 2 * np.mean(load_voltage * np.exp(-2j * math.pi * frequency * edges[:-1]))
@@ -115,33 +169,47 @@ def solve(parts, frequency, supply, capacitance, steps=512):
     supply_power = supply * float(np.mean(states[:-1, FEED]))
     return Result(frequency=frequency, supply=supply, capacitance=capacitance,
                   output_power=output_power, supply_power=supply_power, time=edges,
-                  drain_voltage=states[:, DRAIN],
-                  gate_voltage=gate_waveform(parts.gate, period, edges))
+                  drain_voltage=drain, gate_voltage=gate_waveform(parts.gate, period, edges))
 
 
-def steady_state(parts, frequency, supply, steps=512, passes=4):
+def steady_state(parts, frequency, supply, steps=512, passes=4, guess=None):
     """Steady state with the drain's capacitance taken over the swing that it reaches.
 
     The drain junction makes the capacitance fall as the swing grows, so it is taken as the
-    charge at the peak over the peak, starting from the top of the block run's ramp, and
-    solved again until the peak settles.
+    charge at the peak over the peak, starting from the top of the block run's ramp (or the
+    guess's peak), and solved again until the peak settles. A guess is an earlier result,
+    whose waveform, scaled to this supply, starts the solution.
     """
-    swing = float(parts.drain.voltage[-1])
+    ramp_top = float(parts.drain.voltage[-1])
+    waveform = None
+    swing = ramp_top
+    if guess is not None and len(guess.drain_voltage) == steps + 1:
+        waveform = guess.drain_voltage * supply / guess.supply
+        swing = min(float(waveform.max()), ramp_top)
     for _ in range(passes):
-        result = solve(parts, frequency, supply, parts.drain.capacitance(swing), steps)
+        result = solve(parts, frequency, supply, parts.drain.capacitance(swing), steps, guess=waveform)
         if abs(result.peak - swing) < 1e-3 * swing:
             break
-        swing = min(result.peak, float(parts.drain.voltage[-1]))
+        swing = min(result.peak, ramp_top)
+        waveform = result.drain_voltage
     return result
 
 
 def backoff(parts, frequency, supply, depth_db=10.0):
     """Drain supply, and the result there, for output power depth_db under that at full supply."""
-    full = steady_state(parts, frequency, supply).output_power
-    target = full * 10 ** (-depth_db / 10)
+    full = steady_state(parts, frequency, supply)
+    target = full.output_power * 10 ** (-depth_db / 10)
 
     def shortfall(lower):
-        return math.log10(steady_state(parts, frequency, lower).output_power / target)
+        return math.log10(steady_state(parts, frequency, lower, guess=full).output_power / target)
 
-    lower = brentq(shortfall, 0.05 * supply, supply, xtol=1e-4 * supply, maxiter=50)
-    return lower, steady_state(parts, frequency, lower)
+    # Output power goes nearly as the supply squared, so the search starts from the supply
+    # over the square root of the depth and widens its bracket only if it must.
+    guess = supply * 10 ** (-depth_db / 20)
+    low, high = 0.8 * guess, min(1.25 * guess, supply)
+    while shortfall(low) > 0:
+        low /= 2
+    while shortfall(high) < 0:
+        high = min(2 * high, supply)
+    lower = brentq(shortfall, low, high, xtol=1e-3 * supply, maxiter=50)
+    return lower, steady_state(parts, frequency, lower, guess=full)

@@ -8,11 +8,10 @@ import sys
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import amplifier, blocks, measure, network  # noqa: E402
+from model import amplifier, blocks, measure, network, parts as saved  # noqa: E402
 
 FREQUENCY = 915e6
-GATE_CYCLES = 30
-MEASURED_CYCLES = 5
+MEASURED_CYCLES = 3
 
 
 def cpu_seconds():
@@ -24,10 +23,10 @@ def block_parts(corner, frequency=FREQUENCY):
     """Switch, drain and gate of this corner from the block runs, with the board from its netlist."""
     switch = blocks.switch_table(corner)
     drain = blocks.drain_charge(corner)
-    run = blocks.gate_run(corner, frequency, GATE_CYCLES)
+    run, control = blocks.gate_balance(corner, frequency)
     gate = measure.gate(run["time"], run["gate_v"], run["sliced_v"], run["reference_v"],
                         1 / frequency, MEASURED_CYCLES)
-    return amplifier.Parts(switch=switch, drain=drain, gate=gate, board=network.read_board())
+    return amplifier.Parts(switch=switch, drain=drain, gate=gate, board=network.read_board()), control
 
 
 def main():
@@ -40,7 +39,8 @@ def main():
 
     # block runs
     clock = cpu_seconds()
-    parts = block_parts(corner)
+    parts, control = block_parts(corner)
+    saved.save(parts, corner, corner.folder / "parts.json")
     block_time = cpu_seconds() - clock
 
     # model
@@ -56,6 +56,7 @@ def main():
         "gate_fall_ps": parts.gate.fall * 1e12,
         "gate_top_v": parts.gate.top,
         "on_time_pct": parts.gate.on_time * 100,
+        "loop_control_v": control,
         "pout_model_dbm": full.output_dbm,
         "drain_eff_model_pct": full.efficiency * 100,
         "vds_peak_model_v": full.peak,

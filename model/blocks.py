@@ -66,12 +66,12 @@ def run_deck(corner, name, deck):
     return result.stdout
 
 
-# switch: drain current against gate voltage at a small drain voltage, and off-state leakage
-SWITCH_DECK = """model: switch on-resistance against gate voltage
+# switch: drain current over the drain's whole swing at each gate voltage
+SWITCH_DECK = """model: switch drain current against gate and drain voltage
 {includes}
 Vdrv vdrv 0 {driver_supply}
 Vgate gate 0 0
-Vdrain drain 0 {probe}
+Vdrain drain 0 0
 Vin in 0 0
 Xcore in gate drain vdrv 0 inswing_core
 
@@ -79,13 +79,9 @@ Xcore in gate drain vdrv 0 inswing_core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc Vgate 0 {driver_supply} {gate_step}
+dc Vdrain {drain_bottom} {drain_top} {drain_step} Vgate 0 {gate_top} {gate_step}
 let current = -i(Vdrain)
 wrdata switch.dat current
-alter Vgate dc=0
-dc Vdrain 0 {leak_top} {leak_step}
-let current = -i(Vdrain)
-wrdata leakage.dat current
 .endc
 .end
 """
@@ -110,7 +106,8 @@ wrdata drain.dat v(drain) current
 .end
 """
 
-# gate: driver, clamp and core on the board from a square carrier, loop in its preset state
+# gate: driver, clamp and core on the board from a square carrier, with the on-time loop's
+# control held by a source, so that every level gives steady pulses within a cycle or two
 GATE_DECK = """model: switch gate from the driver, clamp and core on the board
 {includes}
 .include {root}/circuits/inswing_network.spice
@@ -133,6 +130,7 @@ Xclamp clamp_off gate hold vdrv vss inswing_clamp
 Xcore driven gate drain vdrv vss inswing_core
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
+Vcontrol xdriver.control vss pwl({control})
 
 .control
 set num_threads=1
@@ -150,13 +148,14 @@ wrdata gate.dat gate_v sliced_v reference_v
 
 
 def switch_table(corner):
+    drain = np.round(np.arange(-0.5, 3 * corner.drain_supply + 1e-9, 0.05), 6)
+    gate = np.round(np.arange(0, 1.1 * corner.driver_supply + 1e-9, 0.05), 6)
     deck = SWITCH_DECK.format(includes=corner.includes(), driver_supply=corner.driver_supply,
-                              probe=measure.PROBE_VOLTAGE, gate_step=0.02,
-                              leak_top=3 * corner.drain_supply, leak_step=0.05)
+                              drain_bottom=drain[0], drain_top=drain[-1], drain_step=0.05,
+                              gate_top=gate[-1], gate_step=0.05)
     run_deck(corner, "switch", deck)
-    on = measure.read_columns(corner.folder / "switch.dat", ["v(gate)", "current"])
-    off = measure.read_columns(corner.folder / "leakage.dat", ["v(drain)", "current"])
-    return measure.switch(on["v(gate)"], on["current"], off["v(drain)"], off["current"])
+    data = measure.read_columns(corner.folder / "switch.dat", ["v(drain)", "current"])
+    return measure.switch(gate, drain, data["v(drain)"], data["current"])
 
 
 def drain_charge(corner):
@@ -168,16 +167,49 @@ def drain_charge(corner):
     return measure.drain(data["time"], data["v(drain)"], data["current"])
 
 
-def gate_run(corner, frequency, cycles=9):
+def gate_run(corner, frequency, levels, cycles, name="gate", warm_up=2):
+    """Gate with the loop's control held at each level in turn for a number of cycles.
+
+    The first level is held for warm_up more cycles, over the first pulses after the
+    operating point. Each level starts at the carrier's falling edge, while the gate is low.
+    """
     period = 1 / frequency
+    start = 0.2e-9 + (0.55 + warm_up) * period
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels):
+        if index:
+            edge = start + index * cycles * period
+            points += [(edge, levels[index - 1]), (edge + 10e-12, level)]
+    stop = start + len(levels) * cycles * period
+    control = " ".join(f"{time:.5g} {level:.5g}" for time, level in points)
     deck = GATE_DECK.format(includes=corner.includes(), root=ROOT,
                             core_supply=corner.core_supply, driver_supply=corner.driver_supply,
                             drain_supply=corner.drain_supply, edge="100p", high=0.55 * period - 100e-12,
-                            period=period, source_resistance=100, stop=0.2e-9 + cycles * period)
-    run_deck(corner, "gate", deck)
-    data = measure.read_columns(corner.folder / "gate.dat",
+                            period=period, source_resistance=100, stop=stop, control=control)
+    deck = deck.replace("gate.dat", f"{name}.dat")
+    run_deck(corner, name, deck)
+    data = measure.read_columns(corner.folder / f"{name}.dat",
                                 ["time", "gate_v", "sliced_v", "reference_v"])
+    data["level_stops"] = start + (np.arange(len(levels)) + 1) * cycles * period
     return data
+
+
+def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=16):
+    """Gate run with the loop's control at its balance, found from a coarse run of levels.
+
+    The control's level sets the timer at once, but the vdrv rail rings on its bond wire
+    and decoupling for about 15 ns, so the final run holds the balance for fine_cycles and
+    its last cycles are measured.
+    """
+    period = 1 / frequency
+    levels = np.linspace(0.25, 0.45, 5) * corner.driver_supply
+    coarse = gate_run(corner, frequency, levels, coarse_cycles, name="gate_coarse")
+    errors = measure.residues(coarse["time"], coarse["sliced_v"], coarse["reference_v"],
+                              coarse["level_stops"], period)
+    control = measure.balance(levels, errors)
+    if not 0 < control < corner.driver_supply:
+        raise ValueError(f"the loop's balance lies at {control:.3f} V, outside its supply")
+    return gate_run(corner, frequency, [control], fine_cycles, warm_up=0), control
 
 
 def expand(path, pdk_root):

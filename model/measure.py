@@ -5,9 +5,11 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 # drain voltage of the on-resistance sweep: deep in triode, as the on-phase is
 PROBE_VOLTAGE = 0.1
+SHAPE_POINTS = 2048
 
 
 def read_columns(path, names):
@@ -38,31 +40,46 @@ def read_columns(path, names):
 
 @dataclass
 class Switch:
-    gate: np.ndarray         # gate-source voltage, V
-    conductance: np.ndarray  # drain conductance at PROBE_VOLTAGE, S
-    off_conductance: float   # S
+    gate: np.ndarray     # gate-source voltages of the sweep, V
+    drain: np.ndarray    # drain-source voltages, V
+    current: np.ndarray  # drain current, A, one row for each gate voltage
 
-    def at(self, gate_voltage):
-        on = np.interp(gate_voltage, self.gate, self.conductance)
-        return np.maximum(on, self.off_conductance)
+    def __post_init__(self):
+        # linear between gate steps (the gate waveform is given), smooth in drain voltage,
+        # whose slope the periodic solution needs
+        self._surface = RectBivariateSpline(self.gate, self.drain, self.current, kx=1, ky=3)
+
+    def at(self, gate_voltage, drain_voltage):
+        """Drain current and its slope against drain voltage."""
+        gate_voltage = np.clip(gate_voltage, self.gate[0], self.gate[-1])
+        drain_voltage = np.clip(drain_voltage, self.drain[0], self.drain[-1])
+        current = self._surface.ev(gate_voltage, drain_voltage)
+        slope = self._surface.ev(gate_voltage, drain_voltage, dy=1)
+        return current, slope
 
     def on_resistance(self, gate_voltage):
-        return 1.0 / float(self.at(gate_voltage))
+        current, _ = self.at(gate_voltage, PROBE_VOLTAGE)
+        return PROBE_VOLTAGE / float(current)
+
+    def off_resistance(self, drain_voltage):
+        current, _ = self.at(0.0, drain_voltage)
+        return drain_voltage / float(current)
 
 
-def switch(gate, current, drain, leakage):
-    """On-state conductance against gate voltage, and the off-state conductance over the swing."""
-    if np.any(np.diff(gate) <= 0):
-        raise ValueError("gate sweep is not increasing")
-    conductance = current / PROBE_VOLTAGE
-    if conductance[-1] <= 0 or conductance[-1] < 100 * abs(conductance[0]):
-        raise ValueError(f"switch does not turn on: {conductance[0]:.3g} S off, {conductance[-1]:.3g} S on")
-    # least-squares line through the origin over the leakage sweep
-    off = float(np.dot(drain, leakage) / np.dot(drain, drain))
-    if not off > 0:
-        raise ValueError(f"off-state leakage is not positive ({off:.3g} S)")
-    return Switch(gate=np.asarray(gate, float), conductance=np.asarray(conductance, float),
-                  off_conductance=off)
+def switch(gate, drain, swept, current):
+    """Switch from a dc sweep of drain voltage (inner, swept) at each gate voltage (outer)."""
+    gate, drain = np.asarray(gate, float), np.asarray(drain, float)
+    current = np.asarray(current, float)
+    if current.size != gate.size * drain.size:
+        raise ValueError(f"switch sweep has {current.size} points, not {gate.size} by {drain.size}")
+    if np.max(abs(np.asarray(swept) - np.tile(drain, gate.size))) > 1e-6:
+        raise ValueError("switch sweep's drain voltages are not the expected grid")
+    table = current.reshape(gate.size, drain.size)
+    probe = int(np.argmin(abs(drain - PROBE_VOLTAGE)))
+    if not table[-1, probe] > 100 * abs(table[0, probe]):
+        raise ValueError(f"switch does not turn on: {table[0, probe]:.3g} A off, "
+                         f"{table[-1, probe]:.3g} A on at {drain[probe]:.2f} V")
+    return Switch(gate=gate, drain=drain, current=table)
 
 
 @dataclass
@@ -111,6 +128,13 @@ class Gate:
     fall: float      # s
     on_time: float   # share of the period above the turn-on level
     turn_on: float = 1.0
+    # the measured waveform over one period from its rising turn-on crossing, if there is one
+    shape: np.ndarray = None
+    shape_period: float = 0.0
+    shape_on_time: float = 0.0
+    # edges of the shape stretched about their turn-on crossings, to see what they are worth
+    rise_stretch: float = 1.0
+    fall_stretch: float = 1.0
 
 
 def whole_cycles(time, period, cycles):
@@ -181,8 +205,38 @@ def gate(time, voltage, sliced, reference, period, cycles, turn_on=1.0):
     residue = average(time, reference, start, stop) - average(time, sliced, start, stop)
     on_time = measured + residue / (sliced_top - sliced_bottom)
 
+    # one period averaged over the cycles, each from its rising turn-on crossing
+    phase = np.arange(SHAPE_POINTS) * period / SHAPE_POINTS
+    whole = [up for up in crossings(time, voltage, turn_on, True) if up + period <= time[-1]][-cycles:]
+    shape = np.mean([np.interp(up + phase, time, voltage) for up in whole], axis=0)
+
     return Gate(top=top, bottom=bottom, rise=edge_times(t, v, bottom, top, True),
-                fall=edge_times(t, v, bottom, top, False), on_time=on_time, turn_on=turn_on)
+                fall=edge_times(t, v, bottom, top, False), on_time=on_time, turn_on=turn_on,
+                shape=shape, shape_period=period, shape_on_time=measured)
+
+
+def residues(time, sliced, reference, stops, period):
+    """The loop's error (reference less the slicer's average) over the last cycle before each stop."""
+    return np.array([average(time, reference, stop - period, stop) - average(time, sliced, stop - period, stop)
+                     for stop in stops])
+
+
+def balance(levels, errors):
+    """Control level at which the loop's error crosses zero, between or beyond the levels."""
+    levels, errors = np.asarray(levels, float), np.asarray(errors, float)
+    order = np.argsort(levels)
+    levels, errors = levels[order], errors[order]
+    crossing = np.nonzero(np.sign(errors[:-1]) != np.sign(errors[1:]))[0]
+    if len(crossing):
+        i = crossing[0]
+    elif np.all(errors > 0):
+        i = len(levels) - 2
+    else:
+        i = 0
+    slope = (errors[i + 1] - errors[i]) / (levels[i + 1] - levels[i])
+    if not slope < 0:
+        raise ValueError(f"the loop's error does not fall as its control rises ({errors})")
+    return float(levels[i] - errors[i] / slope)
 
 
 def figures(text):

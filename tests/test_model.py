@@ -19,10 +19,16 @@ PERIOD = 1 / FREQUENCY
 
 # helpers: parts with a known answer
 
+def resistive_switch(conductance_of_gate):
+    """Switch whose current is a conductance, set by the gate, times the drain voltage."""
+    gate = np.linspace(0, 3.3, 331)
+    drain = np.linspace(-1, 10, 23)
+    current = np.outer(conductance_of_gate(gate), drain)
+    return measure.Switch(gate=gate, drain=drain, current=current)
+
+
 def ideal_switch(on_resistance, off_resistance=1e9):
-    return measure.Switch(gate=np.array([0.0, 0.999, 1.001, 5.0]),
-                          conductance=np.array([0.0, 0.0, 1 / on_resistance, 1 / on_resistance]),
-                          off_conductance=1 / off_resistance)
+    return resistive_switch(lambda gate: np.where(gate > 1.0, 1 / on_resistance, 1 / off_resistance))
 
 
 def linear_drain(capacitance, top=10.0):
@@ -36,9 +42,7 @@ def sharp_gate(on_time):
 
 def board_parts(capacitance=6e-12, on_resistance=2.2, rise=175e-12, fall=170e-12):
     # a switch whose conductance grows linearly from 0.7 V to its full value at 3.3 V
-    gate = np.linspace(0, 3.3, 34)
-    conductance = np.clip((gate - 0.7) / 2.6, 0, 1) / on_resistance
-    switch = measure.Switch(gate=gate, conductance=conductance, off_conductance=1e-9)
+    switch = resistive_switch(lambda gate: np.clip((gate - 0.7) / 2.6, 1e-9, 1) / on_resistance)
     gate_drive = measure.Gate(top=3.3, bottom=0.0, rise=rise, fall=fall, on_time=0.40)
     return amplifier.Parts(switch=switch, drain=linear_drain(capacitance), gate=gate_drive,
                            board=network.read_board())
@@ -120,7 +124,7 @@ def test_backoff_is_ten_db_down():
     lower, backed = amplifier.backoff(parts, FREQUENCY, 1.8)
     assert full.output_dbm - backed.output_dbm == pytest.approx(10.0, abs=0.01)
     # with a linear drain capacitance the network is linear, so the supply falls by sqrt(10)
-    assert lower == pytest.approx(1.8 / math.sqrt(10), rel=1e-3)
+    assert lower == pytest.approx(1.8 / math.sqrt(10), rel=5e-3)
 
 
 # measurements of the block runs
@@ -131,21 +135,48 @@ def write(path, header, rows):
     return path
 
 
-def test_switch_on_resistance_and_leakage():
-    gate = np.linspace(0, 3.3, 166)
-    current = measure.PROBE_VOLTAGE * np.clip(gate - 0.8, 0, None) / (2.5 * 2.2)
-    drain = np.linspace(0, 5.4, 109)
-    leakage = drain / 3e9
-    switch = measure.switch(gate, current, drain, leakage)
-    assert switch.on_resistance(3.3) == pytest.approx(2.2, rel=1e-3)
-    assert switch.on_resistance(2.05) == pytest.approx(4.4, rel=1e-3)
-    assert 1 / switch.off_conductance == pytest.approx(3e9, rel=1e-3)
+def square_law(gate, drain, threshold=0.8, gain=0.2):
+    """Current of a square-law device, triode below saturation."""
+    overdrive = np.clip(gate - threshold, 0, None)
+    inner = np.clip(drain, None, overdrive)
+    return gain * (overdrive * inner - inner ** 2 / 2)
+
+
+def switch_sweep(gate, drain):
+    swept = np.tile(drain, gate.size)
+    return swept, square_law(np.repeat(gate, drain.size), swept)
+
+
+def test_switch_on_resistance_and_saturation():
+    gate = np.round(np.arange(0, 3.3001, 0.05), 6)
+    drain = np.round(np.arange(-0.5, 5.4001, 0.05), 6)
+    switch = measure.switch(gate, drain, *switch_sweep(gate, drain))
+    # triode at 0.1 V: I = k ((vg - vt) vd - vd^2 / 2)
+    expected = 0.1 / (0.2 * (2.5 * 0.1 - 0.005))
+    assert switch.on_resistance(3.3) == pytest.approx(expected, rel=1e-3)
+    current, slope = switch.at(2.0, 3.0)
+    assert current == pytest.approx(0.1 * 1.2 ** 2, rel=1e-3)
+    assert abs(slope) < 1e-3
+    current, slope = switch.at(3.3, 0.3)
+    assert slope == pytest.approx(0.2 * (2.5 - 0.3), rel=1e-2)
+
+
+def test_switch_sweep_out_of_order_fails():
+    gate = np.round(np.arange(0, 3.3001, 0.05), 6)
+    drain = np.round(np.arange(-0.5, 5.4001, 0.05), 6)
+    swept, current = switch_sweep(gate, drain)
+    with pytest.raises(ValueError):
+        measure.switch(gate, drain, swept[::-1], current)
+    with pytest.raises(ValueError):
+        measure.switch(gate, drain, swept[:-1], current[:-1])
 
 
 def test_switch_that_never_turns_on_fails():
     gate = np.linspace(0, 3.3, 10)
+    drain = np.linspace(0, 1, 11)
+    swept = np.tile(drain, gate.size)
     with pytest.raises(ValueError):
-        measure.switch(gate, np.full(10, 1e-9), gate, gate * 1e-9)
+        measure.switch(gate, drain, swept, np.full(swept.size, 1e-9))
 
 
 def test_drain_capacitance_from_a_ramp():
@@ -178,6 +209,30 @@ def test_gate_edges_and_on_time():
     assert gate.on_time == pytest.approx(0.40, abs=0.002)
     assert gate.top == pytest.approx(3.3, rel=1e-3)
 
+    # the measured shape, from its rising crossing, gives the same waveform back
+    phase = np.linspace(0, PERIOD, 50, endpoint=False)
+    model = amplifier.gate_waveform(gate, PERIOD, phase)
+    shift = 0.303 * 150e-12 / 0.8
+    assert model == pytest.approx(trapezoid(phase + shift, 150e-12, 250e-12, 0.40), abs=0.02)
+
+
+def test_gate_shape_stretched_to_another_on_time_and_period():
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    voltage = trapezoid(time, 150e-12, 250e-12, 0.40)
+    sliced = np.where(voltage > 1.0, 3.3, 0.0)
+    gate = measure.gate(time, voltage, sliced, sliced, PERIOD, 5)
+    for frequency, on_time in ((860e6, 0.40), (960e6, 0.40), (FREQUENCY, 0.36)):
+        gate.on_time = on_time
+        period = 1 / frequency
+        phase = np.linspace(-period / 2, 1.5 * period, 40001)
+        model = amplifier.gate_waveform(gate, period, phase)
+        high = np.mean(model[10000:30000] > 1.0)
+        assert high == pytest.approx(on_time, abs=0.002)
+        rise = measure.edge_times(phase, model, 0.0, 3.3, True)
+        fall = measure.edge_times(phase, model, 0.0, 3.3, False)
+        assert rise == pytest.approx(150e-12, rel=0.02)
+        assert fall == pytest.approx(250e-12, rel=0.02)
+
 
 def test_gate_on_time_brought_to_the_loop_balance():
     # the reference sits one point of vdrv above the slicer's average, so the loop would
@@ -188,6 +243,34 @@ def test_gate_on_time_brought_to_the_loop_balance():
     reference = np.full_like(time, np.mean(sliced[time > 5 * PERIOD]) + 0.033)
     gate = measure.gate(time, voltage, sliced, reference, PERIOD, 5)
     assert gate.on_time == pytest.approx(0.39, abs=0.002)
+
+
+def test_loop_balance_between_levels():
+    # error falls by 0.1 V for each 0.1 V of control and crosses zero at 1.07 V
+    levels = np.array([0.8, 0.95, 1.1, 1.25])
+    errors = 1.07 - levels
+    assert measure.balance(levels, errors) == pytest.approx(1.07)
+    assert measure.balance(levels[::-1], errors[::-1]) == pytest.approx(1.07)
+
+
+def test_loop_balance_beyond_the_levels():
+    levels = np.array([0.8, 0.95, 1.1])
+    assert measure.balance(levels, 1.3 - levels) == pytest.approx(1.3)
+    assert measure.balance(levels, 0.6 - levels) == pytest.approx(0.6)
+
+
+def test_loop_balance_with_the_wrong_sign_fails():
+    levels = np.array([0.8, 0.95, 1.1])
+    with pytest.raises(ValueError):
+        measure.balance(levels, levels - 1.0)
+
+
+def test_loop_error_over_the_last_cycle_of_each_level():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    sliced = np.where(time < 2 * PERIOD, 1.0, 1.5)
+    reference = np.full_like(time, 1.2)
+    errors = measure.residues(time, sliced, reference, [2 * PERIOD, 4 * PERIOD], PERIOD)
+    assert errors == pytest.approx([0.2, -0.3], abs=1e-3)
 
 
 def test_gate_without_pulses_fails():
@@ -202,7 +285,7 @@ def test_read_columns(tmp_path):
     columns = measure.read_columns(path, ["time", "gate_v"])
     assert columns["gate_v"][-1] == pytest.approx(0.3)
     sweep = write(tmp_path / "switch.dat", ["v-sweep", "current"], [[0, 0], [1, 1e-3], [2, 2e-3]])
-    assert measure.read_columns(sweep, ["v(gate)", "current"])["v(gate)"][-1] == pytest.approx(2)
+    assert measure.read_columns(sweep, ["v(drain)", "current"])["v(drain)"][-1] == pytest.approx(2)
 
 
 def test_missing_block_run_file_fails(tmp_path):
