@@ -448,3 +448,37 @@ devices in the whole-chain benches (the on-time loop and the receiver hold
 105 of the 216 transistors), or the wake-up, wake-up-peak and reset runs,
 which all spend their first 190 ns bringing the amplifier up through the
 sequencer, sharing one run.
+
+Model high by half a decibel with a linear switch and a trapezoid gate
+-----------------------------------------------------------------------
+
+The first model took the switch as a conductance that followed the gate, from
+its on-resistance at 0.1 V against gate voltage, and the gate as a trapezoid
+with the measured 10 to 90 % edges. It gave 16.09 dBm at tt against 15.62 dBm
+from the whole chain (0.48 dB) and 13.68 dBm against 13.17 dBm at ss_hot
+(0.51 dB), with drain supply power 9 % high (first cut of ``signoff sim
+signoff/inswing.toml model`` at each corner). Over one period the model's
+drain fell faster than the transistors' at closing, where the switch meets
+about 2 V with its gate only part way up and is in saturation, not in triode.
+The model now takes the switch as its measured drain current against gate and
+drain voltage (a dc sweep of both) and solves the period by Newton's method on
+the drain waveform. With the trapezoid that gave 15.32 dBm at tt, 0.30 dB low.
+Fed with the whole chain's own gate waveform it gave 15.54 dBm, so the rest
+came from the trapezoid: the real gate rises fast to about 2.5 V and slowly
+after it. The model now uses the gate's measured waveform over one period.
+
+Gate block run with the loop free did not settle at ss_hot
+----------------------------------------------------------
+
+The first gate block run drove the driver, clamp and core from a square
+carrier for 30 cycles with the on-time loop free, and brought the measured
+on-time to the loop's balance by the slicer's error. At tt the loop had nearly
+settled and this gave 40.4 % against 40.0 % in ``pa``. At ss_hot the on-time
+still swung from 14 % to 51 % between cycles, and with the last cycles'
+waveform the model gave 12.12 dBm against 13.17 dBm (1.05 dB, over the
+0.8 dB of ``model_agreement``). The run now holds the loop's control node with
+a source instead: a coarse run steps it over five levels and interpolates the
+level at which the slicer's average meets the reference, and a final run holds
+that level for 16 cycles, long enough for the vdrv rail's ring on its bond
+wire and decoupling to die away. The model then gave 15.54 dBm at tt and
+13.29 dBm at ss_hot (0.08 dB and 0.12 dB from the chain).

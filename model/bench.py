@@ -23,7 +23,7 @@ def block_parts(corner, frequency=FREQUENCY):
     """Switch, drain and gate of this corner from the block runs, with the board from its netlist."""
     switch = blocks.switch_table(corner)
     drain = blocks.drain_charge(corner)
-    run, control = blocks.gate_balance(corner, frequency)
+    run, control = blocks.gate_balance(corner, frequency, measured_cycles=MEASURED_CYCLES)
     gate = measure.gate(run["time"], run["gate_v"], run["sliced_v"], run["reference_v"],
                         1 / frequency, MEASURED_CYCLES)
     return amplifier.Parts(switch=switch, drain=drain, gate=gate, board=network.read_board()), control

@@ -194,22 +194,32 @@ def gate_run(corner, frequency, levels, cycles, name="gate", warm_up=2):
     return data
 
 
-def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=16):
+def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=16, measured_cycles=3):
     """Gate run with the loop's control at its balance, found from a coarse run of levels.
 
     The control's level sets the timer at once, but the vdrv rail rings on its bond wire
-    and decoupling for about 15 ns, so the final run holds the balance for fine_cycles and
-    its last cycles are measured.
+    and decoupling for about 15 ns, so a fine run holds the balance for fine_cycles and its
+    last cycles are measured. Where that run's own error is more than half a point of vdrv,
+    the balance is interpolated again with it and the fine run repeated once.
     """
     period = 1 / frequency
-    levels = np.linspace(0.25, 0.45, 5) * corner.driver_supply
+    levels = list(np.linspace(0.1, 0.5, 5) * corner.driver_supply)
     coarse = gate_run(corner, frequency, levels, coarse_cycles, name="gate_coarse")
-    errors = measure.residues(coarse["time"], coarse["sliced_v"], coarse["reference_v"],
-                              coarse["level_stops"], period)
-    control = measure.balance(levels, errors)
-    if not 0 < control < corner.driver_supply:
-        raise ValueError(f"the loop's balance lies at {control:.3f} V, outside its supply")
-    return gate_run(corner, frequency, [control], fine_cycles, warm_up=0), control
+    errors = list(measure.residues(coarse["time"], coarse["sliced_v"], coarse["reference_v"],
+                                   coarse["level_stops"], period))
+    for attempt in range(2):
+        control = measure.balance(levels, errors)
+        if not 0 < control < corner.driver_supply:
+            raise ValueError(f"the loop's balance lies at {control:.3f} V, outside its supply")
+        run = gate_run(corner, frequency, [control], fine_cycles, warm_up=0)
+        stop = run["level_stops"][-1]
+        error = measure.average(run["time"], run["reference_v"], stop - measured_cycles * period, stop) - \
+            measure.average(run["time"], run["sliced_v"], stop - measured_cycles * period, stop)
+        if abs(error) < 0.005 * corner.driver_supply:
+            break
+        levels.append(control)
+        errors.append(error)
+    return run, control
 
 
 def expand(path, pdk_root):

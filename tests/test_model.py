@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sizing"))
-from model import amplifier, blocks, measure, network  # noqa: E402
+from model import amplifier, blocks, measure, network, parts as saved, sweep  # noqa: E402
 from model.periodic import periodic_start, propagators, trajectory  # noqa: E402
 from classe_vv import design_set, elements  # noqa: E402
 from ladder import Network, drain_impedance  # noqa: E402
@@ -370,3 +370,38 @@ def test_board_missing_an_element_fails(tmp_path):
     path.write_text(".subckt inswing_network drain\nLfeed pad feed_mid\n.ends\n")
     with pytest.raises(ValueError):
         network.read_board(path)
+
+
+# saved parts and the temperature law of the sweeps
+
+def measured_gate_parts(on_time=0.40, rise=150e-12):
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    voltage = trapezoid(time, rise, 250e-12, on_time)
+    sliced = np.where(voltage > 1.0, 3.3, 0.0)
+    gate = measure.gate(time, voltage, sliced, sliced, PERIOD, 5)
+    parts = board_parts()
+    parts.gate = gate
+    return parts
+
+
+def test_parts_saved_and_read_back(tmp_path):
+    parts = measured_gate_parts()
+    corner = blocks.Corner(name="tt", temperature=27, core_supply=1.8, driver_supply=3.3,
+                           drain_supply=1.8, header=tmp_path, netlist=tmp_path, folder=tmp_path)
+    saved.save(parts, corner, tmp_path / "parts.json")
+    back, settings = saved.load(tmp_path / "parts.json")
+    assert settings == {"name": "tt", "temperature": 27, "drain_supply": 1.8}
+    first = amplifier.steady_state(parts, FREQUENCY, 1.8)
+    second = amplifier.steady_state(back, FREQUENCY, 1.8)
+    assert second.output_dbm == pytest.approx(first.output_dbm, abs=1e-9)
+
+
+def test_parts_between_corners_are_linear_in_temperature():
+    cold, hot = measured_gate_parts(0.38, 150e-12), measured_gate_parts(0.42, 250e-12)
+    hot.switch = measure.Switch(gate=hot.switch.gate, drain=hot.switch.drain, current=hot.switch.current / 2)
+    middle = sweep.between(cold, hot, 0.5)
+    assert middle.gate.on_time == pytest.approx(0.40, abs=1e-3)
+    assert middle.gate.rise == pytest.approx(200e-12, rel=0.01)
+    assert middle.switch.current == pytest.approx(0.75 * cold.switch.current)
+    assert sweep.between(cold, hot, 0.0).gate.on_time == pytest.approx(cold.gate.on_time)
+    assert sweep.between(cold, hot, 1.0).gate.on_time == pytest.approx(hot.gate.on_time)
