@@ -482,3 +482,11 @@ level at which the slicer's average meets the reference, and a final run holds
 that level for 16 cycles, long enough for the vdrv rail's ring on its bond
 wire and decoupling to die away. The model then gave 15.54 dBm at tt and
 13.29 dBm at ss_hot (0.08 dB and 0.12 dB from the chain).
+
+At ss_cold the balance lay below the first levels (0.25 to 0.45 of vdrv): the
+on-time there stays long until the control falls towards 0.5 V, and a
+straight line through the two lowest levels put the on-time at 38.6 % against
+39.7 % in ``pa``, 0.28 dB of error (``make model-sweep``, first run). The
+levels now run from 0.1 to 0.5 of vdrv, and where the fine run's own error is
+over half a point of vdrv the balance is interpolated again with it and the
+run repeated once. The block runs then gave 39.1 % and 0.19 dB at ss_cold.

@@ -194,31 +194,39 @@ def gate_run(corner, frequency, levels, cycles, name="gate", warm_up=2):
     return data
 
 
-def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=16, measured_cycles=3):
-    """Gate run with the loop's control at its balance, found from a coarse run of levels.
+def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=12, measured_cycles=3, fine_runs=4):
+    """Gate run with the loop's control at its balance.
 
-    The control's level sets the timer at once, but the vdrv rail rings on its bond wire
-    and decoupling for about 15 ns, so a fine run holds the balance for fine_cycles and its
-    last cycles are measured. Where that run's own error is more than half a point of vdrv,
-    the balance is interpolated again with it and the fine run repeated once.
+    A coarse run steps the control over five levels and gives a first balance. The control's
+    level sets the timer at once, but the vdrv rail rings on its bond wire and decoupling for
+    about 10 ns, so each fine run holds one level for fine_cycles and its last cycles are
+    measured. The fine runs go on by the secant through the last two, until the loop's error
+    is under half a point of vdrv or fine_runs have been made.
     """
     period = 1 / frequency
-    levels = list(np.linspace(0.1, 0.5, 5) * corner.driver_supply)
+    levels = np.linspace(0.1, 0.5, 5) * corner.driver_supply
     coarse = gate_run(corner, frequency, levels, coarse_cycles, name="gate_coarse")
-    errors = list(measure.residues(coarse["time"], coarse["sliced_v"], coarse["reference_v"],
-                                   coarse["level_stops"], period))
-    for attempt in range(2):
-        control = measure.balance(levels, errors)
+    errors = measure.residues(coarse["time"], coarse["sliced_v"], coarse["reference_v"],
+                              coarse["level_stops"], period)
+    tried, found = [], []
+    control = measure.balance(levels, errors)
+    for _ in range(fine_runs):
         if not 0 < control < corner.driver_supply:
             raise ValueError(f"the loop's balance lies at {control:.3f} V, outside its supply")
         run = gate_run(corner, frequency, [control], fine_cycles, warm_up=0)
         stop = run["level_stops"][-1]
-        error = measure.average(run["time"], run["reference_v"], stop - measured_cycles * period, stop) - \
-            measure.average(run["time"], run["sliced_v"], stop - measured_cycles * period, stop)
+        start = stop - measured_cycles * period
+        error = measure.average(run["time"], run["reference_v"], start, stop) - \
+            measure.average(run["time"], run["sliced_v"], start, stop)
         if abs(error) < 0.005 * corner.driver_supply:
             break
-        levels.append(control)
-        errors.append(error)
+        tried.append(control)
+        found.append(error)
+        if len(tried) == 1:
+            # the coarse levels either side give the first slope
+            control = measure.balance(np.append(levels, control), np.append(errors, error))
+        else:
+            control = measure.balance(tried[-2:], found[-2:])
     return run, control
 
 
