@@ -82,6 +82,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"CPU time: block runs {block_time:.1f} s, model {model_time:.1f} s, "
           f"whole chain {chain_time:.1f} s")
+    print("CPU time of each ngspice run: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in blocks.RUNS))
 
 
 if __name__ == "__main__":

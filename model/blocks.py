@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import os
 from pathlib import Path
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -50,13 +51,19 @@ class Corner:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+# CPU seconds of each ngspice run, in order
+RUNS = []
+
+
 def run_deck(corner, name, deck):
     """Run one deck in the corner's folder; return its standard output."""
     (corner.folder / ".spiceinit").write_text(SPICEINIT)
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                             capture_output=True, text=True, check=False)
+    RUNS.append((name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
     (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
     failed = re.search(r"^\s*error|fatal|failed|aborted|timestep too small", result.stdout + result.stderr,
                        re.IGNORECASE | re.MULTILINE)
@@ -137,7 +144,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save gate vss xdriver.xloop.sliced xdriver.xloop.reference
-tran 2p {stop} 0 10p
+tran 4p {stop} 0 20p
 let gate_v = v(gate) - v(vss)
 let sliced_v = v(xdriver.xloop.sliced) - v(vss)
 let reference_v = v(xdriver.xloop.reference) - v(vss)
@@ -194,7 +201,7 @@ def gate_run(corner, frequency, levels, cycles, name="gate", warm_up=2):
     return data
 
 
-def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=12, measured_cycles=3, fine_runs=4):
+def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=10, measured_cycles=3, fine_runs=4):
     """Gate run with the loop's control at its balance.
 
     A coarse run steps the control over five levels and gives a first balance. The control's
