@@ -479,14 +479,18 @@ waveform the model gave 12.12 dBm against 13.17 dBm (1.05 dB, over the
 0.8 dB of ``model_agreement``). The run now holds the loop's control node with
 a source instead: a coarse run steps it over five levels and interpolates the
 level at which the slicer's average meets the reference, and a final run holds
-that level for 16 cycles, long enough for the vdrv rail's ring on its bond
-wire and decoupling to die away. The model then gave 15.54 dBm at tt and
-13.29 dBm at ss_hot (0.08 dB and 0.12 dB from the chain).
+that level until the vdrv rail's ring on its bond wire and decoupling has died
+away. The model then gave 15.54 dBm at tt and 13.29 dBm at ss_hot (0.08 dB and
+0.12 dB from the chain).
 
-At ss_cold the balance lay below the first levels (0.25 to 0.45 of vdrv): the
-on-time there stays long until the control falls towards 0.5 V, and a
+At ss_cold the balance lay below those first levels (0.25 to 0.45 of vdrv):
+the on-time there stays long until the control falls towards 0.5 V, and a
 straight line through the two lowest levels put the on-time at 38.6 % against
-39.7 % in ``pa``, 0.28 dB of error (``make model-sweep``, first run). The
-levels now run from 0.1 to 0.5 of vdrv, and where the fine run's own error is
-over half a point of vdrv the balance is interpolated again with it and the
-run repeated once. The block runs then gave 39.1 % and 0.19 dB at ss_cold.
+39.7 % in ``pa``, 0.28 dB of error (``make model-sweep``, first run). With the
+levels widened to 0.1 to 0.5 of vdrv and one repeat of the final run, ss_hot
+moved the other way: the coarse levels, held two cycles each, had not settled,
+the final run stood at a 56 % on-time with 17 points of error, and the
+first-order correction gave 41.0 % against 39.2 % (0.26 dB). The final runs
+now go on by the secant through the last two, up to four runs of ten cycles,
+until the loop's error is under half a point of vdrv, and only then is the
+small rest corrected. The five corners then agree within 0.07 dB (README).

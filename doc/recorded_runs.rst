@@ -369,3 +369,48 @@ time the gate spends above 1.0 V on a 20 ps step, which may read a few tenths
 of a point low. It is not mended: it is listed in ``signoff/pending`` as
 ``crossings_on_time``. The core's on-time in ``core`` (no loop, a fixed input
 pulse) runs from 38.5 % to 42.1 % over the crossings; no row judges it there.
+
+Model sweep
+-----------
+
+``make model-sweep`` runs the ``model`` bench at each corner one after
+another (its block runs, the model and the whole chain), ``band`` at tt, then
+``model/sweep.py``, which sweeps the model over 860 to 960 MHz, over the drain
+supply from the back-off supply to 2.0 V, and over -40 to 125 C, and
+``model/sensitivity.py`` at each corner. It writes ``doc/model_curves.png``,
+``doc/model_waveforms.png``, ``records/model_sweep.csv`` and
+``records/model_sensitivity.txt``. It was run once on the committed model and
+benches; the bench's figures at each corner are in the README. Transistor
+points on the curves are the bench's own whole chain at 915 MHz (every
+corner) and ``band`` at tt (15.77, 15.62 and 15.56 dBm at 860, 915 and
+960 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - output power at 860 / 960 MHz (dBm)
+     - 15.77 / 15.52
+     - 13.41 / 13.13
+     - 14.67 / 14.41
+     - 16.49 / 16.26
+     - 17.43 / 17.21
+   * - drain efficiency at 860 / 960 MHz (%)
+     - 63.6 / 61.2
+     - 55.8 / 53.1
+     - 62.7 / 59.5
+     - 62.3 / 60.9
+     - 68.4 / 66.6
+
+At ss_hot the model gives 13.13 dBm at 960 MHz, where ``band`` gave
+11.18 dBm (``band_ss_hot`` in the recorded runs above). The model holds the
+on-time at the loop's balance found at 915 MHz and takes the gate waveform of
+915 MHz, so the 2 dB drop is not in the switch and network; this points at
+the chain's timing at that frequency and corner, which was not looked into.
+The temperature curves take each block figure linear in temperature between
+the cold and hot runs of one process, so they are exact at the corners alone.

@@ -205,9 +205,9 @@ def gate_balance(corner, frequency, coarse_cycles=2, fine_cycles=10, measured_cy
     """Gate run with the loop's control at its balance.
 
     A coarse run steps the control over five levels and gives a first balance. The control's
-    level sets the timer at once, but the vdrv rail rings on its bond wire and decoupling for
-    about 10 ns, so each fine run holds one level for fine_cycles and its last cycles are
-    measured. The fine runs go on by the secant through the last two, until the loop's error
+    level sets the timer at once, but the vdrv rail rings on its bond wire and decoupling
+    after each change, so each fine run holds one level for fine_cycles and only its last
+    cycles are measured. The fine runs go on by the secant through the last two, until the loop's error
     is under half a point of vdrv or fine_runs have been made.
     """
     period = 1 / frequency

@@ -89,6 +89,54 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, pytest and gdstk into `build/venv`), needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
+## Model
+
+`model/` gives output power and drain efficiency of the power stage from block runs at one corner, so the curves against frequency, drain supply and temperature need no whole-chain run each. It solves the periodic steady state over one period of the switch, the drain's shunt capacitance, the drain and vss bond wires (in series, because the switch current returns through the down-bonds), the dc feed and the two-section ladder with its Q-40 losses into 50 ohms. The board's values are read by element name from `circuits/inswing_network.spice`. The switch is its measured drain current against gate and drain voltage, the drain capacitance is the charge at the peak swing over the peak, and the gate is its measured waveform over one period with the on-time at which the on-time loop balances. Because the switch current depends on the drain voltage, the period is solved by Newton's method on the whole drain waveform, each pass exact over 512 steps (`scipy.linalg.expm`). The class-E_VV design set in `sizing/` uses the same periodic solver, and the ladder synthesis uses SciPy's Nelder-Mead.
+
+The command bench `model` runs at each corner on the extracted core, with the other blocks as their schematics:
+
+| part | run | gives |
+|---|---|---|
+| switch | `.dc` of the core's switch, drain -0.5 V to 3 VDD, gate 0 to 1.1 vdrv, in 50 mV steps | drain current surface, R_on |
+| drain | 2 ns ramp of the drain to 3 VDD with the switch off | charge against voltage, C |
+| gate | driver, clamp and core on the board from a vdrv-level carrier high for 55 % of the period, the loop's control node held by a source: five levels of two cycles, then runs of ten cycles by the secant until the slicer's average meets its reference | gate waveform, 10 to 90 % edges, on-time at 1.0 V |
+| model | the steady state at 915 MHz and the corner's drain supply, and the drain supply 10 dB down in output power (`scipy.optimize.brentq`) | `pout_model_dbm`, `backoff_de_pct` |
+| whole chain | `benches/pa.sp` with its includes, at the same corner | `pout_chain_dbm`, `pout_error_db` |
+
+From `make model-sweep` (each corner's `signoff sim signoff/inswing.toml model`, one at a time; model against extracted core and schematic blocks):
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| R_on at the gate's top (ohm) | 2.17 | 3.48 | 1.93 | 2.67 | 1.61 |
+| drain capacitance (pF) | 6.09 | 6.73 | 6.72 | 5.50 | 5.49 |
+| gate rise / fall (ps) | 179 / 170 | 211 / 235 | 179 / 160 | 186 / 200 | 137 / 134 |
+| on-time, model / transistors (%) | 40.18 / 40.02 | 40.24 / 39.21 | 39.94 / 39.74 | 40.50 / 40.45 | 40.29 / 40.15 |
+| output power, model / transistors (dBm) | 15.60 / 15.62 | 13.23 / 13.17 | 14.49 / 14.55 | 16.34 / 16.35 | 17.27 / 17.30 |
+| `model_agreement` (at most 0.8 dB) | 0.02 | 0.06 | 0.06 | 0.01 | 0.03 |
+| drain efficiency, model / transistors (%) | 62.4 / 61.8 | 54.4 / 53.6 | 60.9 / 60.5 | 61.8 / 61.0 | 67.6 / 66.9 |
+| `backoff_efficiency` (stretch, at least 30 %) | 63.0 | 55.4 | 61.3 | 62.9 | 68.1 |
+| drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
+| CPU: block runs / model / whole chain (s) | 7.1 / 3.2 / 42.3 | 8.8 / 3.4 / 42.5 | 7.5 / 3.8 / 56.5 | 7.9 / 3.3 / 42.3 | 8.2 / 3.2 / 53.7 |
+
+The CPU times are from that run, on a quiet machine. On a loaded one the whole chain took 101 to 130 s of CPU at tt and ss_hot, and the block runs with their earlier, finer step 13 to 24 s. Back-off efficiency stays near the full-power figure because the network is linear and the switch sees the same waveform scaled down, save the drain junction's capacitance, which grows as the swing falls.
+
+Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the same runs' block figures, each moved alone; `records/model_sensitivity.txt` holds every corner):
+
+| parameter moved | tt (dB per unit) | ss_hot (dB per unit) |
+|---|---|---|
+| on-time, per point | +0.155 | +0.158 |
+| switch R_on, per % | -0.017 | -0.025 |
+| drain capacitance, per % | -0.013 | -0.013 |
+| bond wires (drain and vss), per % | -0.009 | -0.006 |
+| gate fall time, per ps | -0.003 | -0.004 |
+| gate rise time, per ps | -0.003 | -0.003 |
+
+The on-time is where the model's error comes from. At ss_hot the gate run balances the loop at 40.24 % where the whole chain holds 39.21 %, which alone puts the model about 0.16 dB high, and the rest of the model sits about 0.1 dB low, so the two partly cancel. In the model's own tests a factor of 2 in R_on or C moves output power by 0.4 dB or more. `make model-sweep` writes the datasheet's curves (`doc/model_curves.png`, `doc/model_waveforms.png`) and `records/model_sweep.csv`. Between the cold and hot corner runs of one process the sweep takes every block figure (the switch's current surface, the drain's charge curve and the gate waveform) as linear in temperature: each moves smoothly with temperature over -40 to 125 C, and a block run at each temperature would cost a corner each. tt is run at 27 C only, so its temperature curve is not drawn.
+
+![model curves](doc/model_curves.png)
+
+![model waveforms](doc/model_waveforms.png)
+
 ## Getting started
 
 The project needs the tools of this machine's kind: ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic and netgen (through `signoff`), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk (installed into `build/venv` by the first command), and `signoff`, the sign-off command. `signoff` judges every row of the specification, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
