@@ -207,9 +207,11 @@ def backoff(parts, frequency, supply, depth_db=10.0):
     # over the square root of the depth and widens its bracket only if it must.
     guess = supply * 10 ** (-depth_db / 20)
     low, high = 0.8 * guess, min(1.25 * guess, supply)
-    while shortfall(low) > 0:
+    for _ in range(8):
+        if shortfall(low) < 0:
+            break
         low /= 2
-    while shortfall(high) < 0:
-        high = min(2 * high, supply)
+    if shortfall(high) < 0:
+        high = supply
     lower = brentq(shortfall, low, high, xtol=1e-3 * supply, maxiter=50)
     return lower, steady_state(parts, frequency, lower, guess=full)
