@@ -118,7 +118,7 @@ From `make model-sweep` (each corner's `signoff sim signoff/inswing.toml model`,
 | drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
 | CPU: block runs / model / whole chain (s) | 7.1 / 3.2 / 42.3 | 8.8 / 3.4 / 42.5 | 7.5 / 3.8 / 56.5 | 7.9 / 3.3 / 42.3 | 8.2 / 3.2 / 53.7 |
 
-The CPU times are from that run, on a quiet machine. On a loaded one the whole chain took 101 to 130 s of CPU at tt and ss_hot, and the block runs with their earlier, finer step 13 to 24 s. Back-off efficiency stays near the full-power figure because the network is linear and the switch sees the same waveform scaled down, save the drain junction's capacitance, which grows as the swing falls.
+The CPU times are from that run, on a quiet machine. `signoff sim signoff/inswing.toml model --corner tt --out build/model/tt`, and the same at ss_hot, run side by side on a loaded machine, printed the same figures with block runs of 12.9 s and 14.3 s and whole chains of 91.4 s and 80.8 s. Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
 
 Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the same runs' block figures, each moved alone; `records/model_sensitivity.txt` holds every corner):
 
