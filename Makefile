@@ -9,6 +9,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include tb/tb.mk
 include flow/flow.mk
+include model/model.mk
 
 .PHONY: all setup build pa test pytest signoff sizing records crossings clean
 
