@@ -426,7 +426,49 @@ corner) and ``band`` at tt (15.77, 15.62 and 15.56 dBm at 860, 915 and
 At ss_hot the model gives 13.13 dBm at 960 MHz, where ``band`` gave
 11.18 dBm (``band_ss_hot`` in the recorded runs above). The model holds the
 on-time at the loop's balance found at 915 MHz and takes the gate waveform of
-915 MHz, so the 2 dB drop is not in the switch and network; this points at
-the chain's timing at that frequency and corner, which was not looked into.
+915 MHz, so the 2 dB drop is not in the switch and network. This agrees
+with the scratch runs of ``pa`` at 960 MHz above, which found the chain's
+on-time at 30.3 % there.
 The temperature curves take each block figure linear in temperature between
 the cold and hot runs of one process, so they are exact at the corners alone.
+
+The planted shunt fault seen by the model
+-----------------------------------------
+
+The planted fault ``shunt_mim_density`` (``signoff/inswing_core.toml``) sizes
+the shunt MIM from half the kit's capacitance density, in the schematic and
+the layout alike. To show what it does to the model, the patch was applied to
+a scratch clone of the project, ``make layout`` drew and extracted the core
+with it, and ``signoff sim signoff/inswing.toml model --corner tt`` ran there
+once. The core is extracted; the other blocks are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ``model`` at tt
+     - as committed
+     - with the fault
+   * - drain capacitance from the block runs
+     - 6.09 pF
+     - 11.44 pF
+   * - output power, model
+     - 15.60 dBm
+     - 14.66 dBm
+   * - drain efficiency, model
+     - 62.4 %
+     - 38.6 %
+   * - drain efficiency at 10 dB back-off, model
+     - 63.0 %
+     - 38.7 %
+   * - output power, whole chain
+     - 15.62 dBm
+     - 14.79 dBm
+   * - ``pout_error_db``
+     - 0.02 dB
+     - 0.13 dB
+
+The model follows the fault, so ``model_agreement`` does not catch it; the
+row that the fault's entry names, ``core_output_power``, gives 12.39 dBm at
+ss_hot with it (``signoff sim signoff/inswing_core.toml core --corner ss_hot``
+in a scratch copy with the patch applied), and ``signoff run`` of the core's
+configuration reports it caught.
