@@ -29,6 +29,9 @@ Xsequencer clk rst_n enable receiver_on shifter_on driver_on clamp_off ready vdd
 
 .control
 set num_threads=1
+* The sequencer's A-devices make ngspice tighten trtol from 7 to 1, which doubles the time
+* points; xtrtol keeps the 7 that every other bench runs with, under pa's 20 ps step limit.
+set xtrtol=7
 save drain vss xpa.gate i(Vvdrain)
 tran 4p 290n 0 20p
 

@@ -8,9 +8,12 @@ inswing wakeup: sequencer raises the enables, the amplifier runs to the end of t
 
 .control
 set num_threads=1
+* The sequencer's A-devices make ngspice tighten trtol from 7 to 1, which doubles the time
+* points; xtrtol keeps the 7 that every other bench runs with, under pa's 20 ps step limit.
+set xtrtol=7
 save out drain vss enable
 let stop = launch_off + 3e-9
-tran 4p $&stop 0 40p
+tran 4p $&stop 0 20p
 
 * final power over the 20 cycles before enable is withdrawn
 let stop = launch_off

@@ -9,9 +9,12 @@ inswing wakeup_peak: peak drain voltage over wake-up, a short packet and shut-do
 
 .control
 set num_threads=1
+* The sequencer's A-devices make ngspice tighten trtol from 7 to 1, which doubles the time
+* points; xtrtol keeps the 7 that every other bench runs with, under pa's 20 ps step limit.
+set xtrtol=7
 save drain vss
 let stop = launch_off + 45e-9
-tran 4p $&stop 0 40p
+tran 4p $&stop 0 20p
 
 let vds = v(drain) - v(vss)
 meas tran vds_peak_v max vds

@@ -224,6 +224,12 @@ others on the committed one:
        0.220 uA
      - 0 errors in RTL and gates, every edge time the same; idle current
        0.206 uA (printed only, no row)
+   * - ``wakeup``, at tt and ss_hot
+     - ngspice's trtol kept at 7 (``set xtrtol=7``) under a 20 ps step limit,
+       where the sequencer's A-devices had set it to 1 under 40 ps; 20,910
+       time points at tt against 39,222
+     - 15.616 dBm and 138.80 ns (tt); 13.163 dBm and 163.93 ns (ss_hot)
+     - 15.619 dBm and 138.80 ns (tt); 13.160 dBm and 163.93 ns (ss_hot)
 
 At 2.0 V of drain supply (``--at vdrain=2.0``), for the rows that are judged
 there:
