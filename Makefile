@@ -11,7 +11,7 @@ include tb/tb.mk
 include flow/flow.mk
 include model/model.mk
 
-.PHONY: all setup build pa test pytest signoff sizing records crossings clean
+.PHONY: all setup build pa test pytest signoff sizing records crossings datasheet-table clean
 
 all: build
 
@@ -60,6 +60,13 @@ CROSSING_BENCHES := receiver_loop receiver_duty level_shifter on_time_loop core 
 
 crossings: setup build
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/records/crossings
+
+# the datasheet's results table, from the figures of the last make signoff
+datasheet-table:
+	$(PYTHON) doc/results_table.py $(foreach config,$(CONFIGS),--config $(config)) \
+		$(foreach config,$(CONFIGS),--values build/signoff/$(basename $(notdir $(config)))/spec/values.csv) \
+		> doc/datasheet_results.rst.tmp
+	mv doc/datasheet_results.rst.tmp doc/datasheet_results.rst
 
 # generated tables of the kit's devices, committed with their generator
 sizing: setup

@@ -1,4 +1,4 @@
-* inswing_receiver start-up from receiver_on, with and without carrier, and power-down leakage
+* inswing_receiver start-up from receiver_on, with and without carrier
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -19,7 +19,8 @@ lbond source rf_carrier 1n
 rsource_quiet 0 source_quiet 50
 lbond_quiet source_quiet rf_quiet 1n
 
-* sequence: receiver on at 5 ns, shifter on one 32 MHz clock later, shifter off at 130 ns, receiver off at 140 ns
+* sequence: receiver on at 5 ns, shifter on one 32 MHz clock later; the run ends as the shifter turns
+* off at 130 ns, since the receivers' leakage is counted in the powerdown bench
 vreceiver_on receiver_pulse 0 pwl(0 0 5n 0 5.1n {vdd} 140n {vdd} 140.1n 0)
 rreceiver_on receiver_pulse receiver_drive 1k
 xbuf_receiver receiver_drive 0 0 vdd vdd receiver_on sky130_fd_sc_hd__buf_2
@@ -38,8 +39,8 @@ cwire_quiet shifted_quiet 0 10f $ estimated wire load and driver input
 
 .control
 set num_threads=1
-save v(receiver_on) v(xdut_carrier.sense) v(xdut_quiet.sense) v(out_quiet) i(vdd_carrier) i(vdd_quiet)
-tran 5p 250n
+save v(receiver_on) v(xdut_carrier.sense) v(xdut_quiet.sense) v(out_quiet)
+tran 5p 131n
 
 let failed = 0
 let edge = -1
@@ -91,33 +92,17 @@ if quiet_out_max_v > 99
   let failed = 1
 end
 
-* power-down current, after the receivers were on, over whole carrier periods
-let leakage_start = 220n
-let leakage_stop = leakage_start + 27*period
-let supply_carrier = 1
-let supply_quiet = 1
-meas tran supply_carrier avg i(vdd_carrier) from=$&leakage_start to=$&leakage_stop
-meas tran supply_quiet avg i(vdd_quiet) from=$&leakage_start to=$&leakage_stop
-if supply_carrier = 1 or supply_quiet = 1
-  let failed = 1
-end
-
 let settle_carrier_ns = 1e9*period*last_carrier
 let settle_quiet_ns = 1e9*period*last_quiet
 let settle_ns = settle_carrier_ns
 if settle_quiet_ns > settle_ns
   let settle_ns = settle_quiet_ns
 end
-let leakage_ua = -1e6*supply_carrier
-if -1e6*supply_quiet > leakage_ua
-  let leakage_ua = -1e6*supply_quiet
-end
 
 if failed = 0
   echo "settle_ns = $&settle_ns"
   echo "settle_carrier_ns = $&settle_carrier_ns"
   echo "settle_quiet_ns = $&settle_quiet_ns"
-  echo "leakage_ua = $&leakage_ua"
   echo "quiet_out_max_v = $&quiet_out_max_v"
 else
   echo "receiver_start: a measurement failed"

@@ -230,6 +230,13 @@ others on the committed one:
        time points at tt against 39,222
      - 15.616 dBm and 138.80 ns (tt); 13.163 dBm and 163.93 ns (ss_hot)
      - 15.619 dBm and 138.80 ns (tt); 13.160 dBm and 163.93 ns (ss_hot)
+   * - ``receiver_start``, at tt and ss_hot
+     - ends at 131 ns, as the shifter turns off (was 250 ns); the receivers'
+       power-down current, which it also printed and no row judged, is
+       counted by ``powerdown``
+     - settled in 18.579 ns (tt) and 26.230 ns (ss_hot)
+     - settled in 18.579 ns (tt) and 26.230 ns (ss_hot), the quiet
+       receiver's output the same to five digits
 
 At 2.0 V of drain supply (``--at vdrain=2.0``), for the rows that are judged
 there:
