@@ -449,6 +449,30 @@ devices in the whole-chain benches (the on-time loop and the receiver hold
 which all spend their first 190 ns bringing the amplifier up through the
 sequencer, sharing one run.
 
+CI at 47 minutes with the model and the sequencer's flow
+--------------------------------------------------------
+
+The first fresh-clone CI run with the ``model`` bench (a whole chain a corner)
+and the sequencer's three benches took 47.3 minutes on 8 cores (319 minutes
+of CPU). The new benches account for about 20 minutes of that CPU. The rest
+is the machine's speed, which moved: benches that did not change took 1.3 to
+2 times as long a run as in a whole ``signoff run`` made here two hours
+earlier on the same circuits (``vdd_loss`` 326 s against 202 s,
+``on_time_loop`` 360 s against 274 s, ``on_time_mismatch`` 57 s against 27 s
+a sample), and ``pa`` took 222 s a run against 110 s alone. Some of the work
+could be cut, though. Any XSPICE A-device in a
+deck makes ngspice tighten trtol from its default of 7 to 1, so the three
+benches with the sequencer in Icarus (``wakeup``, ``wakeup_peak``,
+``reset_in_packet``) took twice the time points of ``pa`` for the same
+circuit: a scratch copy of ``wakeup`` with plain sources for the enables took
+73 s where the cosimulation took 150 s, and the plain one with a single idle
+adc_bridge added took 183 s. Those decks now set ``xtrtol=7`` under ``pa``'s
+20 ps step limit, and their figures moved by at most 6 mV of peak and
+0.004 dB of power, with the settling times unchanged (``doc/recorded_runs.rst``).
+In ``sequencer_timing`` the same change saved only 8 % of the time points
+and moved its edges by up to 40 ps, so it was undone. ``receiver_start``
+now ends as the shifter turns off, which halves it with the same figures.
+
 Model high by half a decibel with a linear switch and a trapezoid gate
 -----------------------------------------------------------------------
 

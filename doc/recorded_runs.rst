@@ -276,6 +276,17 @@ there:
        to 400 ns)
      - peak 3.851 V; gate 25 uV and drain current -0.011 uA after the reset
      - peak 3.851 V; gate 20 uV and drain current -0.032 uA after the reset
+   * - ``wakeup_peak``, every corner
+     - trtol kept at 7 (``set xtrtol=7``) under a 20 ps step limit (was 1
+       under 40 ps); before from a whole ``signoff run`` on the same
+       circuits, after from the fresh-clone CI run that the README names
+     - 3.853, 3.546, 3.949, 3.930 and 4.078 V (tt, ss_hot, ss_cold, ff_hot,
+       ff_cold)
+     - 3.846, 3.543, 3.948, 3.928 and 4.078 V
+   * - ``reset_in_packet``, every corner
+     - trtol kept at 7 (was 1), the same two runs
+     - 3.852, 3.546, 3.949, 3.930 and 4.053 V
+     - 3.846, 3.542, 3.948, 3.928 and 4.053 V
 
 Two step limits were tried and undone, because the on-time moved:
 

@@ -13,7 +13,7 @@ clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off
 
 ## Results
 
-The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that `signoff run` made of both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
+The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that `signoff run` made of both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
@@ -27,6 +27,8 @@ The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that
 | PAE (stretch row) | at least 35 % | 28.7 % (missed) | tt only | 6.3 points short | 28.7 % |
 | whole circuit with sequencer, typical | at least 13 dBm | 15.62 dBm | tt only | 2.62 dB | 15.62 dBm |
 | whole circuit with sequencer, output power | at least 13 dBm | 13.16 dBm | ss_hot | 0.16 dB | 15.62 dBm |
+| model against transistors, output power at 915 MHz | at most 0.8 dB | 0.064 dB | ss_hot | 0.74 dB | 0.022 dB |
+| drain efficiency at 10 dB back-off, model (stretch row) | at least 30 % | 55.4 % | ss_hot | 25.4 points | 63.0 % |
 | receiver loop phase margin | at least 60 deg | 86.0 deg | ss_cold | 26.0 deg | 88.0 deg |
 | receiver start-up | at most 60 ns | 26.2 ns | ss_hot | 33.8 ns | 18.6 ns |
 | receiver duty, 30 mismatch samples | 47 to 53 % | 50.11 to 50.91 % | tt, 30 samples | 2.09 points |  |
@@ -44,10 +46,15 @@ The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that
 | peak drain voltage on a reset in a packet, 2.0 V (own row) | at most 5.0 V | 4.05 V | ff_cold | 0.95 V | 3.85 V |
 | level shifter skew (own row) | within 20 ps | -13.2 ps | ff_cold | 6.8 ps | -2.4 ps |
 | sequencer outputs off their clock edges (own row) | 0 | 0 | tt |  | 0 |
+| sequencer testbench failures | 0 | 0 | RTL, run once |  |  |
+| sequencer outputs unknown after reset | 0 | 0 | RTL, run once |  |  |
+| sequencer setup slack, routed, 5 % derate | at least 0 ns | 5.57 ns | flow's slow corner | 5.57 ns |  |
+| sequencer hold slack, routed, 5 % derate | at least 0 ns | 0.100 ns | flow's fast corner | 0.100 ns |  |
+| sequencer detailed-route violations | 0 | 0 | run once |  |  |
 
 On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.31 V (ff_hot) and 0.90 V (ff_cold) of vdrv, and `band` at tt 0.19, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
 
-The PAE row is a stretch row and is missed. Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the model, the sequencer's own bench, reset test and flow, two planted faults, the datasheet, and two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot).
+Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot) and the CI time, which is over its aim on this machine today.
 
 ### The drawn core
 
@@ -139,7 +146,7 @@ The on-time is where the model's error comes from. At ss_hot the gate run balanc
 
 ## Getting started
 
-The project needs the tools of this machine's kind: ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic and netgen (through `signoff`), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk (installed into `build/venv` by the first command), and `signoff`, the sign-off command. `signoff` judges every row of the specification, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine's kind: ngspice 45 with d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic and netgen (through `signoff`), the sky130A PDK under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and KLayout (for the sequencer's flow), Python 3 with NumPy, SciPy, matplotlib, pytest and gdstk (installed into `build/venv` by the first command), and `signoff`, the sign-off command. `signoff` judges every row of the specification, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the main bench at typical (builds the sequencer, the core's layout and its extraction, and a Python environment in `build/` first):
 
@@ -160,18 +167,28 @@ make test
 | `circuits/` | one hand-written subcircuit a block, the analog top and the board network |
 | `layout/` | the core's layout script (gdstk), the merge of its extracted fingers, the picture of the layout, and their make rules |
 | `rtl/` | the sequencer in SystemVerilog, and its build rules |
+| `tb/` | the sequencer's self-checking testbench and reset test (Icarus), and their make rules |
+| `flow/` | the sequencer's OpenROAD flow script, its config.mk and SDC |
+| `model/` | the Python model, its command bench `model` and the datasheet sweep (`make model-sweep`) |
 | `benches/` | plain ngspice decks, their shared set-up includes, and the envelope post script of `wakeup` |
 | `sizing/` | the class-E_VV design-set solver, the ladder synthesis and the device sweeps (`make sizing`) |
 | `signoff/` | the two configurations, the copies of the locked limits and the pending list |
-| `records/` | the configuration of the crossings of the ranges (`make crossings`) |
-| `tests/` | pytest of the solver, the post script and the finger merge, and the planted faults |
-| `doc/` | design review, design notes, recorded runs and the layout picture |
+| `records/` | the configuration of the crossings of the ranges (`make crossings`), and the model sweep's figures and sensitivities (`make model-sweep`) |
+| `tests/` | pytest of the solver, the model, the post script, the finger merge, the flow's figures and the datasheet table, and the planted faults |
+| `doc/` | the datasheet, design review, design notes, recorded runs, the curves and the layout picture |
 
 ## Tests
 
-`make test` runs pytest on the sizing code, the wakeup post script and the finger merge, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Two planted faults are patches that `signoff` applies to a copy: `tests/faults/clamp_bleed_to_vdrv.patch` returns the clamp's bleed resistor to vdrv and must turn the power-down row into a miss, and `tests/faults/switch_gate_bar_short.patch` draws the switch's gate bar one finger short, which LVS must catch.
+`make test` runs pytest on the sizing code, the model, the wakeup post script, the finger merge, the flow script's reading of its figures and the datasheet's table, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Four planted faults are patches that `signoff` applies to a copy, and each must turn a passing row into a miss:
 
-`make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; both are recorded in `doc/recorded_runs.rst`, and neither is part of CI.
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/clamp_bleed_to_vdrv.patch` | the clamp's bleed resistor returned to vdrv | `powerdown_current` |
+| `tests/faults/shunt_mim_density.patch` | the shunt MIM sized from half the kit's capacitance density, in schematic and layout alike, which doubles it and moves the model's drain capacitance from 6.1 to 11.4 pF | `core_output_power` |
+| `tests/faults/switch_gate_bar_short.patch` | the switch's gate bar drawn one finger short | `lvs` |
+| `tests/faults/sequencer_drain_direction.patch` | the sequencer's register drained from the receiver end | `sequencer_bench` |
+
+`make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make model-sweep` writes the datasheet's curves; all are recorded in `doc/recorded_runs.rst`, and none is part of CI.
 
 ## Sequencer verification
 
