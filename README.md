@@ -13,7 +13,7 @@ clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off
 
 ## Results
 
-The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that `signoff run` made of both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
+The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores; see CI time below), in which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures are from the fresh-clone run of `.ci/run` (empty HOME, 8 cores) that
 
 On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.31 V (ff_hot) and 0.90 V (ff_cold) of vdrv, and `band` at tt 0.19, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
 
-Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot) and the CI time, which is over its aim on this machine today.
+Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot) and the CI time, which is over its 30-minute aim.
 
 ### The drawn core
 
@@ -92,9 +92,9 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-`.ci/run` in a fresh clone with an empty HOME took 27.7 minutes on 8 cores (206 minutes of CPU), under the 30-minute aim, on the last commit before this text. The two runs before it, on the same benches, took 34.5 minutes (257 minutes of CPU) and 33.3 minutes (251 minutes, before the last round of cuts), so the time on this machine moves by several minutes from run to run with its load. The longest benches are `wakeup`, `wakeup_peak` and `reset_in_packet` (about 5 to 7 minutes a corner each, with the sequencer in Icarus) and the 30 samples of `on_time_mismatch`. What was cut, and shown to give the same judged figures, is in `doc/recorded_runs.rst`. The figures in the table come from the 34.5-minute run; the 27.7-minute run was made on the same circuits and benches. The run before that gave the same figures to the printed digits except `on_time_mismatch`, whose bench it shortened (39.55 to 40.53 % there).
+The figures above are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores), which was green with both configurations in `SIGNOFF PASS` and took 45.1 minutes (310 minutes of CPU). That is over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The run before it, on the same circuits with the longer `receiver_start`, took 47.3 minutes and gave the same figures to every printed digit. The run before this round of work took 27.7 minutes (206 minutes of CPU). Since then the `model` bench adds a whole chain at each corner and the sequencer's flow runs OpenROAD, about 20 minutes of CPU together, and the benches that did not change took 1.3 to 2 times as long a run as in a whole `signoff run` made here two hours before the first of the two (`on_time_loop` 325 s a run, `wakeup` 418 s, `pa` 248 s, against 110 s for a `pa` run alone). `wakeup`, `wakeup_peak` and `reset_in_packet` now keep ngspice's trtol at 7 where the sequencer's XSPICE devices had tightened it to 1, which halved their time points with the same figures, and `receiver_start` ends where its figures do (`doc/design_notes.rst`, `doc/recorded_runs.rst`). No further cut was found that keeps every judged figure: the longest benches are now `pa` (ten runs, five of them at 2.0 V for the peak row), `wakeup`, the 30 samples of `on_time_mismatch`, `on_time_loop` and `wakeup_peak`.
 
-`.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, pytest and gdstk into `build/venv`), needs nothing in HOME, and exits non-zero if a check fails or cannot run.
+`.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
 ## Model
 
