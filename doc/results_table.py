@@ -26,8 +26,9 @@ class TableError(Exception):
 def rows(config):
     """The [[spec]] rows of a configuration and of the files that it includes, in order."""
     data = tomllib.loads(Path(config).read_text())
+    includes = data.get("include", [])
     found = []
-    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+    for include in [includes] if isinstance(includes, str) else includes:
         found += rows(include)
     return found + data.get("spec", [])
 
