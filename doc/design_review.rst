@@ -97,7 +97,7 @@ First review of the plan
      - serious
      - The 40 % point.
      - ``supply_power``
-     - met: 123.9 mW
+     - met: 123.8 mW
    * - R11
      - A high-Vt header wide enough for 3 mA leaks about 1.4 uA at 125 C.
      - minor
