@@ -271,7 +271,7 @@ Findings from the first cut's waveforms
        ``driver_split`` (recorded run)
      - ``pa`` gives 63.8 mW of driver supply at tt; the recorded
        split (schematic core) puts 26.4 mW in the core's last stage and 22.3
-       mW in the driver's taper; PAE 28.6 % (stretch, missed); no sizing
+       mW in the driver's taper; PAE 28.7 % (stretch, missed); no sizing
        change made
    * - N7
      - CI took 25 minutes in a fresh clone, and the extracted core and new
