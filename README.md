@@ -1,6 +1,6 @@
 # inswing
 
-inswing is an 860 to 960 MHz class-E_VV power amplifier hard macro on SKY130 for the sub-GHz transmitter of industrial and automotive sensor nodes. A 0 dBm carrier is squared by a self-biased receiver, lifted from the 1.8 V core supply to the 3.3 V driver supply by a pulsed level shifter, and drives a 1 mm thick-oxide switch with a 5.1 pF MIM shunt. The driver ends each on-phase with a timer whose current an on-time loop sets, so the switch is on for 40 % of the period at every corner, and a one-shot ends any pulse that runs long, whatever the supplies, hold or the clamp do. The drain leaves the die through a bond wire into a dc-feed inductor and a two-section LC ladder that holds the fundamental load flat across the band. A sequencer clocked at 32 MHz brings the blocks out of power-down one clock apart, so the wake-up time is set to the nanosecond, and takes them back in reverse order.
+inswing is an 860 to 960 MHz class-E_VV power amplifier hard macro on SKY130 for the sub-GHz transmitter of industrial and automotive sensor nodes. A 0 dBm carrier is squared by a self-biased receiver, lifted from the 1.8 V core supply to the 3.3 V driver supply by a pulsed level shifter, and drives a 1 mm thick-oxide switch with a 5.1 pF MIM shunt. The driver ends each on-phase with a timer whose current an on-time loop sets, so the switch is on for 40 % of the period at every corner, and a one-shot ends any pulse that runs long, whatever the supplies, hold or the clamp do. The drain leaves the die through a bond wire into a dc-feed inductor and a two-section LC ladder that holds the fundamental load flat across the band. A sequencer clocked at 32 MHz brings the blocks out of power-down one clock apart, so the wake-up time is set to the nanosecond, and takes them back in reverse order. A Python model, fed by block runs at each corner, gives output power and drain efficiency against frequency, drain supply and temperature, and the datasheet is `doc/datasheet.rst`.
 
 ```
         core vdd 1.8 V                          driver vdrv 3.3 V                                       board
