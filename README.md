@@ -92,7 +92,7 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-The figures above are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores), which was green with both configurations in `SIGNOFF PASS` and took 45.1 minutes (310 minutes of CPU). That is over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The run before it, on the same circuits with the longer `receiver_start`, took 47.3 minutes and gave the same figures to every printed digit. The run before this round of work took 27.7 minutes (206 minutes of CPU). Since then the `model` bench adds a whole chain at each corner and the sequencer's flow runs OpenROAD, about 20 minutes of CPU together, and in the last run the benches that did not change took 1.2 to 2 times as long a run as in a whole `signoff run` made here on the same circuits earlier the same day (`pa` 248 s against 165 s, `on_time_loop` 325 s against 274 s, `vdd_loss` 291 s against 202 s, a sample of `on_time_mismatch` 54 s against 27 s; a `pa` run alone takes about 110 s). `wakeup`, `wakeup_peak` and `reset_in_packet` now keep ngspice's trtol at 7 where the sequencer's XSPICE devices had tightened it to 1, which halved their time points with the same figures, and `receiver_start` ends where its figures do (`doc/design_notes.rst`, `doc/recorded_runs.rst`). No further cut was found that keeps every judged figure: the longest benches are now `pa` (ten runs, five of them at 2.0 V for the peak row), `wakeup`, the 30 samples of `on_time_mismatch`, `on_time_loop` and `wakeup_peak`.
+The figures above are from the last fresh-clone runs of `.ci/run` (empty HOME, 8 cores), which were green with both configurations in `SIGNOFF PASS` and gave the same figures to every printed digit. The last took 38.0 minutes (269 minutes of CPU) and the one before it, on the same circuits and benches, 45.1 minutes (310 minutes of CPU). That is over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The run before those two, with the longer `receiver_start`, took 47.3 minutes. The run before this round of work took 27.7 minutes (206 minutes of CPU). Since then the `model` bench adds a whole chain at each corner and the sequencer's flow runs OpenROAD, about 20 minutes of CPU together, and in the 45.1-minute run the benches that did not change took 1.2 to 2 times as long a run as in a whole `signoff run` made here on the same circuits earlier the same day (`pa` 248 s against 165 s, `on_time_loop` 325 s against 274 s, `vdd_loss` 291 s against 202 s, a sample of `on_time_mismatch` 54 s against 27 s; a `pa` run alone takes about 110 s). `wakeup`, `wakeup_peak` and `reset_in_packet` now keep ngspice's trtol at 7 where the sequencer's XSPICE devices had tightened it to 1, which halved their time points with the same figures, and `receiver_start` ends where its figures do (`doc/design_notes.rst`, `doc/recorded_runs.rst`). No further cut was found that keeps every judged figure: the longest benches are now `pa` (ten runs, five of them at 2.0 V for the peak row), `wakeup`, the 30 samples of `on_time_mismatch`, `on_time_loop` and `wakeup_peak`.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
