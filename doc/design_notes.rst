@@ -474,7 +474,7 @@ and moved its edges by up to 40 ps, so it was undone. ``receiver_start``
 now ends as the shifter turns off, which halves it with the same figures.
 The next fresh-clone run, with both changes, took 45.1 minutes (310 minutes
 of CPU) and gave the same figures to every printed digit, and the one after
-it, with only documents changed, 38.0 minutes (269 minutes of CPU). CI stays
+it, with only documents and the datasheet table's script changed, 38.0 minutes (269 minutes of CPU). CI stays
 over its 30-minute aim, listed as ``ci_time`` in ``signoff/pending``.
 
 Model high by half a decibel with a linear switch and a trapezoid gate
