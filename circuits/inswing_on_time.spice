@@ -5,8 +5,8 @@
 * reference and start taps, on only while enabled
 XMDT divider_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRDA divider_top reference vss sky130_fd_pr__res_high_po W=1.41 L=102
-XRDB reference start vss sky130_fd_pr__res_high_po W=1.41 L=8.7 $ with XRDA and XMDT 37.8 % of vdrv at the reference
-XRDC start vss vss sky130_fd_pr__res_high_po W=1.41 L=53.2 $ and 32 % at the start tap
+XRDB reference start vss sky130_fd_pr__res_high_po W=1.41 L=42.2 $ with XRDA and XMDT 37.8 % of vdrv at the reference
+XRDC start vss vss sky130_fd_pr__res_high_po W=1.41 L=19.7 $ and 12 % at the start tap, under the control's balance even at ss_cold
 XCRF reference vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * gate sliced near the switch's turn-on level, so the average follows the on-time at 1 V, not the gate's edges
@@ -33,18 +33,25 @@ XRSA tail source_a vss sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm
 XRSB tail source_b vss sky130_fd_pr__res_high_po W=0.35 L=20
 XMPA mirror reference source_a source_a sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ own well, for headroom at 3.0 V
 XMPB control average source_b source_b sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMNA mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low overdrive, so control can sit near 0.3 V at ss_cold
+XMNB control mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * integrator, with a zero on the average's pole
-XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=45 $ with XCI a zero a little below the average's pole
-XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
+XRZ control integrator vss sky130_fd_pr__res_high_po W=0.35 L=30 $ with XCI a zero a little below the average's pole
+XCI integrator vss sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 $ with the degeneration resistors sets the crossover, which moves with the res and MIM corners
 XMPS integrator started_b start vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds control below its settled value, on the short side, until the loop starts
 
 * windup guard: while running, a few cycles without a cut pull the integrator down faster than
 * the transconductor can raise it, so the loop never asks for an on-phase that the carrier would end
-XMAW1 integrator quiet_cut guard vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=2.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMAW1 integrator guard_on guard vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=2.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMAW2 guard run vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The guard is switched through a buffer with a threshold near vdrv/2. Between narrow cuts quiet_cut
+* rests near 1 V at ss_hot with low passives, and a guard gate at that level bled the integrator.
+XMGT1P quiet_cut_b quiet_cut quiet_supply vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGT1N quiet_cut_b quiet_cut vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.21 as=0.21 pd=1.8 ps=1.8 $ weak, so the threshold sits high
+XMGT2P guard_on quiet_cut_b quiet_supply vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMGT2N guard_on quiet_cut_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * floor bias: a replica of the timer's current source
 XMPE preset_top enable_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
