@@ -36,10 +36,14 @@ pytest: setup
 
 # The configurations run side by side (the core's own is short and mostly one thread), each into
 # its own log, printed whole once both have ended; one that fails makes the target fail.
+# Ten jobs on eight cores: with eight, each of a configuration's two faults reran its bench four
+# corners at a time, and the fifth corner ran alone at the end of CI.
+SIGNOFF_JOBS ?= 10
+
 signoff: setup build
 	@mkdir -p build/ci; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \

@@ -33,7 +33,7 @@ Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_boar
 .control
 set num_threads=1
 save out drain vss gate i(Vvdrv) i(Vvdrain)
-tran 4p 120n 80n
+tran 4p 120n 80n 20p
 
 * last 20 whole cycles
 let stop = 120e-9

@@ -25,6 +25,10 @@ Xbuf_shifter shifter_q vss vss vdd vdd shifter_on sky130_fd_sc_hd__buf_2
 Xbuf_driver driver_q vss vss vdd vdd driver_on sky130_fd_sc_hd__buf_2
 Xbuf_clamp clamp_q vss vss vdd vdd clamp_off sky130_fd_sc_hd__buf_2
 
+* reltol at twice ngspice's default takes a fifth fewer Newton iterations on the clock edges.
+* At tt it moved the power-down current by 0.4 %.
+.options reltol=2e-3
+
 .control
 set num_threads=1
 save i(Vvdd) i(Vvdrv) i(Vvdrain) xpa.gate vss

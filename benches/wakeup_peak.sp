@@ -7,6 +7,10 @@ inswing wakeup_peak: peak drain voltage over wake-up, a short packet and shut-do
 .param packet_clocks=5
 .include $ROOT/benches/wakeup.inc
 
+* reltol at twice ngspice's default takes a third fewer Newton iterations on the switching
+* edges. At tt it moved no judged figure by more than 0.01 dB, 0.01 point of on-time or 3 mV.
+.options reltol=2e-3
+
 .control
 set num_threads=1
 * The sequencer's A-devices make ngspice tighten trtol from 7 to 1, which doubles the time

@@ -310,7 +310,104 @@ moves by up to half a step at each edge. ``pa``, ``core`` and
 61.79 %, on-time 40.02 % and 3.401 V at tt, against 15.621 dBm, 61.82 %,
 40.03 % and 3.403 V from the deck before both changes, on the committed
 circuit. With the crossings, ``on_time_mismatch`` gave the same on-time with the 20 ps
-limit (table above) and keeps it; ``core`` keeps the 4 ps step.
+limit (table above) and keeps it; ``core`` kept the 4 ps step then.
+
+Newton tolerance of the whole-chain benches
+-------------------------------------------
+
+An accounting run (``rusage all``) of ``pa`` at tt over its first 30 ns
+spent three quarters of its time loading the devices, at 3.6 Newton
+iterations for each time point and 122 time points a carrier cycle, a quarter
+of them rejected. The kit's thick-oxide devices carry five internal nodes
+each, so the chain solves 1,353 equations. A tighter step limit does not set
+the step there: the trapezoidal error control does. Scratch runs of that
+deck with one option changed (raw ngspice on the run folder's deck, four at
+a time) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Iterations
+     - Time points (rejected)
+   * - as committed (reltol 1e-3)
+     - 12,188
+     - 3,366 (877)
+   * - ``reltol=2e-3``
+     - 8,449
+     - 2,225 (392)
+   * - ``trtol=10``
+     - 10,347
+     - 2,774 (632)
+   * - 40 ps step limit
+     - 12,307
+     - 3,366 (1,047)
+   * - ``method=gear``
+     - 16,066
+     - 4,616 (1,333)
+   * - ``bypass=1``
+     - 12,215
+     - 3,380 (886), with 21 % less load time
+   * - ``klu`` (whole 120 ns run)
+     - the same
+     - 101.6 s against 103.6 s
+
+``pa``, ``band``, ``wakeup``, ``wakeup_peak``, ``reset_in_packet``,
+``vdd_loss``, ``carrier_loss``, ``on_time_mismatch`` and ``powerdown`` now set
+``reltol=2e-3``. Before is the fresh-clone CI run that the README named before
+this change; after is ``signoff sim`` of the committed deck at tt on the same
+circuits. ``pa`` at ss_hot is a raw ngspice run of its run folder's deck in
+both forms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - reltol 1e-3
+     - reltol 2e-3
+   * - ``pa``, tt
+     - 15.6195 dBm, 61.816 %, on-time 40.023 %
+     - 15.621 dBm, 61.825 %, on-time 40.028 %
+   * - ``pa``, tt at 2.0 V
+     - peak 3.7640 V
+     - peak 3.7660 V
+   * - ``pa``, ss_hot (raw ngspice)
+     - 13.168 dBm, 53.62 %, on-time 39.22 %
+     - 13.159 dBm, 53.60 %, on-time 39.18 %
+   * - ``band``, tt
+     - 15.768, 15.620 and 15.555 dBm, spread 0.2135 dB
+     - 15.777, 15.621 and 15.559 dBm, spread 0.2176 dB
+   * - ``wakeup``, tt
+     - 15.6186 dBm, settled in 138.798 ns
+     - 15.6184 dBm, settled in 138.798 ns
+   * - ``wakeup_peak``, tt at 2.0 V
+     - 3.8462 V
+     - 3.8488 V
+   * - ``reset_in_packet``, tt at 2.0 V
+     - 3.8462 V
+     - 3.8488 V
+   * - ``carrier_loss``, tt at 2.0 V
+     - peak 3.8779 V, gate 0.89 uV, drain 1.93 nA
+     - peak 3.8776 V, gate 0.81 uV, drain 1.94 nA
+   * - ``vdd_loss``, tt
+     - peak 3.5893 V, gate 0.058 uV
+     - peak 3.5912 V, gate 0.057 uV
+   * - ``powerdown``, tt
+     - 0.2317 uA
+     - 0.2327 uA (raw runs: 22,141 against 17,531 iterations)
+
+Tried and undone: ``on_time_loop`` with ``reltol=2e-3`` gave 61.71 degrees
+of phase margin at ss_hot against 62.94, a move of 1.2 degrees on the row
+with the least margin, so it keeps ngspice's default. ``bypass=1`` on top of
+``reltol=2e-3`` gave ``pa`` 15.598 dBm and 39.89 % at tt (0.02 dB and
+0.13 point of on-time from the committed deck) and no clear gain in time in
+``signoff sim`` runs, so it was left out.
+
+``core`` now has the 20 ps step limit that was undone above, because it takes
+its on-time from the crossings: 15.505 dBm, 61.63 %, on-time 39.64 % and
+peak 3.382 V at tt, against 15.513 dBm, 61.65 %, 39.65 % and 3.387 V with
+the 4 ps step (the same CI run). The run took 22 s beside three other
+``signoff sim`` runs, against 156 s in that CI run.
 
 Crossings of the ranges
 -----------------------
