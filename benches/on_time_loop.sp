@@ -4,10 +4,11 @@ inswing on_time_loop: loop gain of the on-time loop, from a step of its referenc
 
 .param freq=915e6
 .param step=5u
-* loop settled by 110 ns; step at 115 ns; response recorded to 265 ns
-.param record_start=110n
-.param step_time=115n
-.param record_stop=265n
+* The loop starts from its start tap, under its balance at every corner, and has settled by
+* 160 ns; step at 165 ns; response recorded to 315 ns
+.param record_start=160n
+.param step_time=165n
+.param record_stop=315n
 .csparam freq={freq}
 .csparam step={step}
 .csparam record_start={record_start}
@@ -49,7 +50,7 @@ Creference_3 reference_3 0 1.59p
 .control
 set num_threads=1
 save xpa.gate vss average_3 reference_3
-tran 4p 265n 0 20p
+tran 4p 315n 0 20p
 
 * on-time before the step, over the last 20 whole cycles
 let vgs = v(xpa.gate) - v(vss)
@@ -66,6 +67,11 @@ meas tran return_stop find v(average_3) at=$&record_stop
 meas tran injected_start find v(reference_3) at=$&record_start
 meas tran injected_stop find v(reference_3) at=$&record_stop
 let record = record_stop - record_start
+
+* the loop must be flat before the step: the average's drift over the 20 ns before it
+let early = record_start - 20e-9
+meas tran return_early find v(average_3) at=$&early
+let drift_mv = 1e3*(return_start - return_early)
 
 let points = 49
 let frequencies = vector(points)
@@ -123,6 +129,7 @@ if crossing > 0
   echo "unity_mhz = $&unity_mhz"
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "gain_at_0p5mhz_db = $&low_gain_db"
+  echo "drift_mv = $&drift_mv"
 else
   echo "on_time_loop: loop gain never falls through unity between 0.5 and 500 MHz"
 end

@@ -44,9 +44,14 @@ XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 a
 XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cut: high while the carrier is high but the timer has run out, so the timer, not the carrier, ended the on-phase
-XMU1P cut_top in_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The carrier is taken from in_sharp, as the nand3 sees it, through one more inverter. Taken from
+* in_b it fell 150 ps before the nand3's own input at ss_hot, so the windup guard held the timer
+* back from the carrier's end and the on-phase stayed short at 960 MHz.
+XMLBP in_late_b in_sharp vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLBN in_late_b in_sharp vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMU1P cut_top in_late_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMU2P cut timer_live cut_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU1N cut in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMU1N cut in_late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMU2N cut timer_live vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * on-time limit: expiry falls while the carrier is high and is restored as soon as it falls
