@@ -522,3 +522,82 @@ first-order correction gave 41.0 % against 39.2 % (0.26 dB). The final runs
 now go on by the secant through the last two, up to four runs of ten cycles,
 until the loop's error is under half a point of vdrv, and only then is the
 small rest corrected. The five corners then agree within 0.07 dB (README).
+
+On-time loop short and under-damped at ss_hot with low passives
+---------------------------------------------------------------
+
+At the crossing ss_hot with low resistors and capacitors the loop held 37.6 %
+with 56.7 degrees of phase margin (``signoff sim records/crossings.toml
+on_time_loop --corner ss_hot_low_passives``, the driver as it was then). Two
+things went wrong there. The windup guard's gate (``quiet_cut``) is pulled
+down by each cut and recovers through a res_high_po and a MIM. With both low it
+recovers fast enough to rest near 1 V between the 60 to 70 ps cuts, where the
+guard nfet is half on and bleeds the integrator, so the loop settled 39 mV
+under its reference. With ``quiet_cut`` held at 0 V in a scratch run the
+on-time came back to 39.7 %. Second, the integrator's zero sits on the
+average's pole, and both move together with the passives, so the loop is an
+integrator whose crossover follows the 20 kohm degeneration and the integrator
+MIM. From high to low passives that is 1.7 times higher (19 to 33 MHz), where
+the control node's pole and the sampling take about 31 degrees. A scratch run
+with 143 fF added on the average and 203 fF on the integrator, which puts both
+time constants back at their ss_hot values, gave 80.8 degrees.
+
+The same runs showed that at ss_cold the loop did not regulate: the control
+sat near 0.4 V, where the mirror's output nfet (W=4 L=2.5) leaves saturation,
+the loop gain was flat at 1.7 dB, and the 130.9 degrees printed there came
+from an unsettled loop. Three attempts, each run with ``signoff sim`` on the
+merged extracted core:
+
+1. The guard's gate through a two-inverter buffer with its threshold near
+   vdrv/2, on the loop's switched supply, and the integrator MIM 1.5 times
+   larger with the zero resistor cut to keep the zero in place. The crossing
+   gave 65.0 degrees and 39.8 %, ss_hot 73.8 degrees and tt 85.2, but ss_cold
+   printed -31.4 degrees: from the 32 % start tap, far above its balance, the
+   slower integrator was still creeping down when the bench recorded.
+   Undone.
+2. As 1, with the start tap moved from 32 % to 12 % of vdrv (under the
+   balance at every corner, as the tap was meant to be) and the mirror at
+   W=6 L=1.5, which keeps it saturated with the control near 0.3 V. The
+   crossing gave 65.2 degrees and 39.5 %, and every corner 80.9 to 108.8
+   degrees, but the hot and fast corners now rise from the tap and were still
+   12 to 25 mV from their reference when the bench started recording at
+   110 ns, so those margins were read from a moving loop.
+3. As 2, with the bench's step moved from 115 ns to 165 ns, and the driver's
+   cut timed from the nand3's own carrier (next note). This is the design
+   now: the crossing gives 62.6 degrees and 39.2 %, and tt, ss_hot, ss_cold,
+   ff_hot and ff_cold 85.0, 66.9, 87.0, 80.1 and 83.8 degrees. The bench now
+   prints the average's drift over the 20 ns before the step.
+
+``wakeup`` with attempt 2 settled in 153.0 ns at tt (was 138.8), 157.4 ns at
+ss_hot (was 163.9) and 169.4 ns at ff_cold (was 154.1), because the loop now
+starts short; the first pulses are shorter too, and ``wakeup_peak`` at 2.0 V
+fell to 3.68 V at ss_cold (was 3.95) and 4.05 V at ff_cold (was 4.08).
+
+On-phase ended by the carrier at 960 MHz at ss_hot
+--------------------------------------------------
+
+``band`` at ss_hot gave 11.18 dBm at 960 MHz, 2 dB under 915 MHz, with the
+switch on for 30.3 % and no on-phase ended by the timer (recorded runs). The
+cause was the windup guard, not the carrier. The cut detector took the carrier
+from ``in_b``, which at ss_hot falls about 150 ps before ``in_sharp``, the
+nand3's own input. At 960 MHz an on-phase that the timer ended in the last
+150 ps of the carrier's high phase therefore raised no cut, the guard saw a
+run of quiet cycles and held the timer back, and the on-phase stayed with the
+carrier. Three attempts, each a scratch run of ``pa`` at 960 MHz at ss_hot
+(``scratch/pa960``, ``pa`` with its frequency parameter changed) and of
+``pa`` at tt:
+
+1. A two-inverter buffer on the timer's output, so that it ends the on-phase
+   with a sharp edge. The timer then ended nothing at all: the on-time went to
+   62.7 % at 960 MHz at ss_hot (15.50 dBm at 43.5 %) and 49.4 % at tt.
+   Undone.
+2. The cut detector's carrier taken from ``in_sharp`` through one more
+   inverter, so that the cut follows the carrier that the nand3 sees. 960 MHz
+   at ss_hot gave 13.04 dBm at 39.2 %, and tt was unchanged (15.62 dBm at
+   40.0 %), but with the guard no longer acting the loop at ss_hot had 51.2
+   degrees of phase margin (``on_time_loop``). Not kept alone.
+3. Attempt 2 with the on-time loop of the note above, whose integrator is 1.5
+   times slower and whose guard acts fully or not at all. This is the design
+   now: ``band`` at ss_hot gives 13.34, 13.14 and 13.02 dBm at 860, 915 and
+   960 MHz (``signoff sim signoff/inswing.toml band --corner ss_hot``), and
+   the loop has 66.9 degrees at ss_hot.
