@@ -228,7 +228,7 @@ and each of its outputs then moves one clock after the one before.
    * - 125 ns
      - clamp_off and ready: the clamp lets go, and the carrier reaches the
        switch gate on a whole pulse
-   * - 138.8 ns (tt), 163.9 ns (worst, ss_hot)
+   * - 151.9 ns (tt), 172.7 ns (worst, ss_hot)
      - output within 0.5 dB of its final power (``wakeup_time``, at most 200 ns)
 
 Power-down runs the same steps in reverse. On the first rising edge that
@@ -296,8 +296,8 @@ The headline figures at 915 MHz and 0 dBm of carrier are the following.
      - Typical (tt)
      - Source
    * - output power into 50 ohm
-     - 13.17 dBm (ss_hot)
-     - 15.62 dBm
+     - 13.14 dBm (ss_hot)
+     - 15.60 dBm
      - ``pa``, extracted core
    * - drain efficiency
      - 53.6 % (ss_hot)
@@ -305,15 +305,15 @@ The headline figures at 915 MHz and 0 dBm of carrier are the following.
      - ``pa``, extracted core
    * - total supply power (drain, driver, core)
      - (judged at tt)
-     - 123.8 mW
+     - 123.6 mW
      - ``pa``, extracted core
    * - power-down current, all supplies, clk running
      - 0.62 uA (ff_hot)
      - 0.23 uA
      - ``powerdown``
    * - enable edge to output within 0.5 dB
-     - 163.9 ns
-     - 138.8 ns
+     - 172.7 ns (ss_hot)
+     - 151.9 ns
      - ``wakeup``, sequencer RTL in the loop
    * - peak drain voltage at 2.0 V drain supply
      - 4.08 V (ff_cold)
@@ -325,8 +325,9 @@ Curves
 
 The curves are the model's, from ``make model-sweep`` (recorded in
 ``doc/recorded_runs.rst``), with transistor points from the same run on
-them: each corner's whole chain at 915 MHz, and ``band`` at tt. Each corner's
-curve uses that corner's own block runs. Between the cold and hot corners of
+them: each corner's whole chain at 915 MHz, and ``band`` at tt. That run
+was made before the on-time loop and the driver's cut timing last changed, and
+was not made again. Each corner's curve uses that corner's own block runs. Between the cold and hot corners of
 one process the model takes every block figure as linear in temperature, so
 the temperature curves are exact at their ends only, and tt has a point, not
 a curve.
@@ -359,17 +360,16 @@ below) is 6834.9 um²:
 What was not run or not met
 ---------------------------
 
-- The stretch row for power-added efficiency is missed: 28.7 % at tt
+- The stretch row for power-added efficiency is missed: 28.5 % at tt
   against 35 %. The driver takes about half of the supply, and no sizing
   change was made against it.
-- Output power off 915 MHz is judged at tt only. At ss_hot, 960 MHz gives
-  11.2 dBm, because the carrier's high phase, shortened by the chain at the
-  slow corner, ends every on-phase before the on-time loop's timer (on-time
-  30 %). The model, which holds the 915 MHz on-time, gives 13.1 dBm there.
-  Nothing was changed for it.
-- At the crossing of ss_hot with low resistors and capacitors, the on-time
-  loop holds 37.3 % with 58.3 degrees of phase margin, under its own rows'
-  38 % and 60 degrees. The crossings are recorded runs, not CI.
+- Output power off 915 MHz is judged at tt only. ss_hot was run once over
+  the band, giving 13.34, 13.14 and 13.02 dBm at 860, 915 and 960 MHz; the
+  other corners were last run over the band before the on-time loop changed.
+- The on-time loop at the six crossings of the ranges is a recorded run, not
+  CI. It meets 60 degrees and 38 % at each, with 62.6 degrees at ss_hot with
+  low resistors and capacitors; at the three high-passives crossings its
+  average was still drifting by 9 to 17 mV when the step came.
 - Harmonics and spurious output were not measured, and no row judges them.
   The ladder is synthesised to load the second harmonic capacitively.
 - Only the core is drawn. The other blocks are schematics with estimated

@@ -601,3 +601,27 @@ carrier. Three attempts, each a scratch run of ``pa`` at 960 MHz at ss_hot
    now: ``band`` at ss_hot gives 13.34, 13.14 and 13.02 dBm at 860, 915 and
    960 MHz (``signoff sim signoff/inswing.toml band --corner ss_hot``), and
    the loop has 66.9 degrees at ss_hot.
+
+CI at 32 minutes with a looser Newton tolerance
+-----------------------------------------------
+
+An accounting run of ``pa`` showed where the time of a whole-chain run goes:
+three quarters in the device loads, at 3.6 Newton iterations a time point and
+122 time points a carrier cycle. The kit's thick-oxide devices carry five
+internal nodes each, so the chain solves 1,353 equations. KLU in place of
+Sparse gave nothing, and a looser step limit gave nothing either, because
+the trapezoidal error control, not the limit, sets the step. reltol 2e-3
+took a third of the iterations away. The whole-chain benches and
+``powerdown`` now set it, and at tt their figures moved by at most 0.01 dB,
+0.01 point of on-time and 3 mV (recorded runs). ``on_time_loop`` keeps
+ngspice's default, because there the phase margin moved by 1 to 2 degrees.
+``core`` got the 20 ps step limit that had been undone while it measured the
+on-time by a time average, and ``make signoff`` runs ten jobs, so each
+planted fault reruns its five corners in one wave.
+
+The fresh-clone run with these changes and the new on-time loop took 32.3
+minutes (212 minutes of CPU), against 38.0 and 45.1 minutes (269 and 310)
+before. The loop now starts from a lower tap, and ``on_time_loop`` steps at
+165 ns instead of 115 ns to let it settle, which costs a fifth more in that
+bench. CI stays over its 30-minute aim, listed as ``ci_time`` in
+``signoff/pending``.

@@ -211,9 +211,11 @@ Findings from the first cut's waveforms
        last carrier gate is shut or its carrier detector sees no pulse.
      - ``wakeup_peak_drain_voltage`` at 2.0 V at every corner;
        ``on_time_stability``; ``carrier_gap`` (recorded run)
-     - ``wakeup_peak_drain_voltage`` met, 4.08 V worst (ff_cold);
-       ``on_time_stability`` met, 62.9 deg worst (ss_hot); in
-       ``carrier_gap`` the control moved 14 mV over a 50 ns gap
+     - ``wakeup_peak_drain_voltage`` met, 4.05 V worst (ff_cold);
+       ``on_time_stability`` met, 66.9 deg worst (ss_hot), and 62.6 deg at
+       the crossing ss_hot with low passives (recorded run); in
+       ``carrier_gap`` the control moved 14 mV over a 50 ns gap (before the
+       loop's last change, not run again)
    * - N2
      - No valid setting was found for a fixed on-time limit, and one long
        last pulse at 2.0 V reaches 5.0 V at about 690 ps at ff_cold.
@@ -225,8 +227,8 @@ Findings from the first cut's waveforms
      - ``carrier_loss_peak_drain_voltage``,
        ``vdd_loss_peak_drain_voltage``; ``band`` prints the limit's output at
        860, 915 and 960 MHz and ``pa`` at 915 MHz
-     - both peaks met: 4.09 V and 4.22 V worst; the limit's output stays
-       at 0.07 to 0.90 V in ``pa`` at 915 MHz, but reaches 1.26 V of 3.6 V at
+     - both peaks met: 4.08 V and 4.20 V worst; the limit's output stays
+       at 0.07 to 0.87 V in ``pa`` at 915 MHz, but reaches 1.26 V of 3.6 V at
        860 MHz at ff_cold (recorded runs); a stuck carrier is ended by the
        timer, so the one-shot's own set time was not measured
    * - N3
@@ -269,9 +271,9 @@ Findings from the first cut's waveforms
      - Sharper shifter edges (N4), and the split by stage recorded.
      - ``supply_power``, ``power_added_efficiency`` (stretch);
        ``driver_split`` (recorded run)
-     - ``pa`` gives 63.8 mW of driver supply at tt; the recorded
+     - ``pa`` gives 63.9 mW of driver supply at tt; the recorded
        split (schematic core) puts 26.4 mW in the core's last stage and 22.3
-       mW in the driver's taper; PAE 28.7 % (stretch, missed); no sizing
+       mW in the driver's taper; PAE 28.5 % (stretch, missed); no sizing
        change made
    * - N7
      - CI took 25 minutes in a fresh clone, and the extracted core and new
@@ -283,8 +285,10 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 27.7 minutes in the last fresh-clone run (206 minutes of CPU);
-       34.5 minutes in the one before, on the same benches
+     - 32.3 minutes in the last fresh-clone run (212 minutes of CPU), over
+       the 30-minute aim (``ci_time`` in ``signoff/pending``); the model,
+       the sequencer's flow and the longer on-time loop bench came since the
+       27.7-minute run
 
 On-time budget
 --------------
@@ -322,8 +326,8 @@ chain could only meet the row with a trim or a loop. The first cut showed why:
 in a scratch run of the whole chain at ss_hot (with an earlier, longer
 narrowing delay) the receiver gave 51.2 %, the level shifter 59.4 % and the
 switch gate 66.7 %, while tt stayed near 41 %. The driver now closes the loop
-on the switch gate itself: ``pa`` holds 39.2 % (ss_hot) to 40.5 % (ff_hot),
-and 30 mismatch samples at tt give 39.5 to 40.5 % (``on_time_mismatch``). The
+on the switch gate itself: ``pa`` holds 39.1 % (ss_hot) to 40.4 % (ff_hot),
+and 30 mismatch samples at tt give 39.0 to 40.3 % (``on_time_mismatch``). The
 driver's own row of the table is no longer an open-loop share; what it must
 do is give the loop room, a carrier-high phase longer than the on-phase that
 the loop asks for, which at ss_hot it has by little (design notes).

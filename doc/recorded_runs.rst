@@ -130,9 +130,8 @@ the limit's discharge device at 1.1 um; ff_hot and ff_cold with the committed
 0.9 um, after the 1.1 um device took the limit's output to 1.99 V at 860 MHz
 at ff_cold (17.438 dBm against 17.445 dBm now). At ff_cold the output still
 rises to 1.26 V at the end of the longest normal pulses, so the limit sits
-close above them there. At ss_hot, 960 MHz gives 11.18 dBm, 2 dB under 915
-MHz; no row judges output power off 915 MHz or flatness off tt, and it is
-listed in ``signoff/pending`` as ``band_ss_hot``.
+close above them there. At ss_hot, 960 MHz gave 11.18 dBm, 2 dB under 915
+MHz; no row judges output power off 915 MHz or flatness off tt.
 
 To find where the power goes, ``pa`` was run twice at ss_hot in a scratch
 copy with its frequency parameter set to 960 MHz, saving the loop's control,
@@ -146,9 +145,30 @@ cycles the switch gate peaked at 2.31 to 2.34 V of the 3.0 V vdrv, and
 the carrier's high phase by about 70 ps, and at 960 MHz what is left ends each
 on-phase before the timer and is too short for the taper to charge the
 switch gate fully; the windup guard then keeps the loop from asking for more.
-Nothing was changed; a fix would lengthen the carrier's high phase ahead of
-the timer at the slow corner, and the on-time and peak rows at every corner
-would have to be run again with it.
+
+The guard was the cause: the cut detector took an earlier copy of the carrier
+than the nand3 does, so the timer's own ends of an on-phase went unseen at
+960 MHz (design notes, "On-phase ended by the carrier at 960 MHz at
+ss_hot"). With the cut timed from the nand3's carrier and the new on-time
+loop, ``signoff sim signoff/inswing.toml band --corner ss_hot`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 860 MHz
+     - 915 MHz
+     - 960 MHz
+     - spread
+     - limit output at 860 / 915 / 960 MHz
+   * - ss_hot
+     - 13.34 dBm
+     - 13.14 dBm
+     - 13.02 dBm
+     - 0.32 dB
+     - 0.07 / 0.07 / 0.07 V
+
+The other three corners were not run again with the change.
 
 A stuck carrier
 ---------------
@@ -398,7 +418,12 @@ both forms.
 
 Tried and undone: ``on_time_loop`` with ``reltol=2e-3`` gave 61.71 degrees
 of phase margin at ss_hot against 62.94, a move of 1.2 degrees on the row
-with the least margin, so it keeps ngspice's default. ``bypass=1`` on top of
+with the least margin, so it keeps ngspice's default. With the on-time loop
+as it is now, the same setting gave 65.85 against 66.91 degrees at ss_hot and
+82.91 against 85.01 at tt, and was undone again. A 100 ps step limit in
+``vdd_absent`` (was 20 ps) gave a run of 45 s beside three others, no faster
+than before, and its gate figure moved from 0.05 to 0.15 uV at tt, so it was
+undone. ``bypass=1`` on top of
 ``reltol=2e-3`` gave ``pa`` 15.598 dBm and 39.89 % at tt (0.02 dB and
 0.13 point of on-time from the committed deck) and no clear gain in time in
 ``signoff sim`` runs, so it was left out.
@@ -499,13 +524,56 @@ shifter.
      - 0
      - 0
 
-One case misses: at ss_hot with low resistors and capacitors the on-time loop
-holds only 37.3 % and its phase margin is 58.3 degrees (unity gain at 32 MHz
+One case missed: at ss_hot with low resistors and capacitors the on-time loop
+held only 37.3 % and its phase margin was 58.3 degrees (unity gain at 32 MHz
 against 8 to 16 MHz elsewhere). Its on-time there is measured as the share of
 time the gate spends above 1.0 V on a 20 ps step, which may read a few tenths
-of a point low. It is not mended: it is listed in ``signoff/pending`` as
-``crossings_on_time``. The core's on-time in ``core`` (no loop, a fixed input
+of a point low. The core's on-time in ``core`` (no loop, a fixed input
 pulse) runs from 38.5 % to 42.1 % over the crossings; no row judges it there.
+
+The loop was then changed (design notes, "On-time loop short and
+under-damped at ss_hot with low passives") together with the driver's cut
+timing, and ``on_time_loop`` alone was run again at the six crossings
+(``signoff sim records/crossings.toml on_time_loop --corner ... --samples 0``,
+the bench stepping at 165 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin (deg)
+     - On-time (%)
+     - Drift of the average over the 20 ns before the step (mV)
+   * - ss_cold high supply
+     - 88.3
+     - 40.2
+     - 10.7
+   * - ff_hot low supply
+     - 75.9
+     - 38.4
+     - -0.2
+   * - ff_hot high passives
+     - 86.2
+     - 40.4
+     - 8.7
+   * - ff_cold high passives
+     - 88.9
+     - 39.8
+     - 16.8
+   * - ss_hot low passives
+     - 62.6
+     - 39.2
+     - -0.3
+   * - ss_cold low passives
+     - 80.7
+     - 39.7
+     - -0.1
+
+Every crossing now meets 60 degrees and 38 %. With high passives the
+integrator is slowest, and the average was still drifting by 9 to 17 mV over
+the last 20 ns before the step, so the margins printed there are read from a
+loop that has not quite settled. The other benches of the table above were not
+run again with this change.
 
 Model sweep
 -----------
@@ -544,12 +612,14 @@ corner) and ``band`` at tt (15.77, 15.62 and 15.56 dBm at 860, 915 and
      - 62.3 / 60.9
      - 68.4 / 66.6
 
-At ss_hot the model gives 13.13 dBm at 960 MHz, where ``band`` gave
-11.18 dBm (``band_ss_hot`` in the recorded runs above). The model holds the
+At ss_hot the model gave 13.13 dBm at 960 MHz, where ``band`` then gave
+11.18 dBm (recorded runs above). The model holds the
 on-time at the loop's balance found at 915 MHz and takes the gate waveform of
-915 MHz, so the 2 dB drop is not in the switch and network. This agrees
+915 MHz, so the 2 dB drop was not in the switch and network. This agreed
 with the scratch runs of ``pa`` at 960 MHz above, which found the chain's
-on-time at 30.3 % there.
+on-time at 30.3 % there. With the driver's cut and the loop changed, ``band``
+at ss_hot gives 13.02 dBm at 960 MHz. The sweep was not run again after that
+change.
 The temperature curves take each block figure linear in temperature between
 the cold and hot runs of one process, so they are exact at the corners alone.
 

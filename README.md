@@ -17,33 +17,33 @@ The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores;
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
-| output power, 915 MHz | at least 13 dBm | 13.17 dBm | ss_hot | 0.17 dB | 15.62 dBm |
+| output power, 915 MHz | at least 13 dBm | 13.14 dBm | ss_hot | 0.14 dB | 15.60 dBm |
 | drain efficiency, 915 MHz | at least 40 % | 53.6 % | ss_hot | 13.6 points | 61.8 % |
 | output power spread, 860 to 960 MHz | at most 1.0 dB | 0.21 dB | tt only | 0.79 dB | 0.21 dB |
 | peak drain voltage at 2.0 V | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.76 V |
 | power-down current, all supplies | at most 5 uA | 0.62 uA | ff_hot | 4.38 uA | 0.23 uA |
-| wake-up to within 0.5 dB | at most 200 ns | 163.9 ns | ss_hot | 36.1 ns | 138.8 ns |
-| total supply power | at most 140 mW | 123.8 mW | tt only | 16.2 mW | 123.8 mW |
-| PAE (stretch row) | at least 35 % | 28.7 % (missed) | tt only | 6.3 points short | 28.7 % |
-| whole circuit with sequencer, typical | at least 13 dBm | 15.62 dBm | tt only | 2.62 dB | 15.62 dBm |
-| whole circuit with sequencer, output power | at least 13 dBm | 13.16 dBm | ss_hot | 0.16 dB | 15.62 dBm |
-| model against transistors, output power at 915 MHz | at most 0.8 dB | 0.064 dB | ss_hot | 0.74 dB | 0.022 dB |
+| wake-up to within 0.5 dB | at most 200 ns | 172.7 ns | ss_hot | 27.3 ns | 151.9 ns |
+| total supply power | at most 140 mW | 123.6 mW | tt only | 16.4 mW | 123.6 mW |
+| PAE (stretch row) | at least 35 % | 28.5 % (missed) | tt only | 6.5 points short | 28.5 % |
+| whole circuit with sequencer, typical | at least 13 dBm | 15.58 dBm | tt only | 2.58 dB | 15.58 dBm |
+| whole circuit with sequencer, output power | at least 13 dBm | 13.14 dBm | ss_hot | 0.14 dB | 15.58 dBm |
+| model against transistors, output power at 915 MHz | at most 0.8 dB | 0.059 dB | ss_hot | 0.74 dB | 0.018 dB |
 | drain efficiency at 10 dB back-off, model (stretch row) | at least 30 % | 55.4 % | ss_hot | 25.4 points | 63.0 % |
 | receiver loop phase margin | at least 60 deg | 86.0 deg | ss_cold | 26.0 deg | 88.0 deg |
 | receiver start-up | at most 60 ns | 26.2 ns | ss_hot | 33.8 ns | 18.6 ns |
 | receiver duty, 30 mismatch samples | 47 to 53 % | 50.11 to 50.91 % | tt, 30 samples | 2.09 points |  |
-| core alone, output power (inswing_core) | at least 13 dBm | 13.46 dBm | ss_hot | 0.46 dB | 15.51 dBm |
-| switch on-time at 1.0 V (own row) | 38 to 42 % | 39.21 to 40.45 % | ss_hot, ff_hot | 1.21 points | 40.02 % |
-| on-time loop phase margin (own row) | at least 60 deg | 62.9 deg | ss_hot | 2.9 deg | 80.6 deg |
-| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.52 to 40.50 % | tt, 30 samples | 1.50 points |  |
-| peak drain voltage over wake-up and shut-down at 2.0 V (own row) | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.85 V |
-| peak drain voltage when the carrier stops, 2.0 V (own row) | at most 5.0 V | 4.09 V | ff_cold | 0.91 V | 3.88 V |
+| core alone, output power (inswing_core) | at least 13 dBm | 13.45 dBm | ss_hot | 0.45 dB | 15.50 dBm |
+| switch on-time at 1.0 V (own row) | 38 to 42 % | 39.07 to 40.39 % | ss_hot, ff_hot | 1.07 points | 39.87 % |
+| on-time loop phase margin (own row) | at least 60 deg | 66.9 deg | ss_hot | 6.9 deg | 85.0 deg |
+| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.01 to 40.27 % | tt, 30 samples | 1.01 points |  |
+| peak drain voltage over wake-up and shut-down at 2.0 V (own row) | at most 5.0 V | 4.05 V | ff_cold | 0.95 V | 3.75 V |
+| peak drain voltage when the carrier stops, 2.0 V (own row) | at most 5.0 V | 4.08 V | ff_cold | 0.92 V | 3.76 V |
 | switch gate after the carrier stops, 2.0 V (own row) | within 0.5 V | 1.1 uV | ff_hot | over five decades | 0.9 uV |
 | drain current after the carrier stops, 2.0 V (own row) | within 1 mA | 0.21 uA | ff_hot | over three decades | 0.002 uA |
 | switch gate with vdd absent, state preset on (own row) | within 0.5 V | 0.14 uV | ff_hot | over five decades | 0.05 uV |
-| switch gate after vdd ramps to zero (own row) | within 0.5 V | 0.19 uV | ff_hot | over five decades | 0.06 uV |
-| peak drain voltage while vdd ramps to zero (own row) | at most 5.0 V | 4.22 V | ff_hot | 0.78 V | 3.59 V |
-| peak drain voltage on a reset in a packet, 2.0 V (own row) | at most 5.0 V | 4.05 V | ff_cold | 0.95 V | 3.85 V |
+| switch gate after vdd ramps to zero (own row) | within 0.5 V | 0.23 uV | ff_hot | over five decades | 0.06 uV |
+| peak drain voltage while vdd ramps to zero (own row) | at most 5.0 V | 4.20 V | ff_cold | 0.80 V | 3.58 V |
+| peak drain voltage on a reset in a packet, 2.0 V (own row) | at most 5.0 V | 3.99 V | ff_cold | 1.01 V | 3.73 V |
 | level shifter skew (own row) | within 20 ps | -13.2 ps | ff_cold | 6.8 ps | -2.4 ps |
 | sequencer outputs off their clock edges (own row) | 0 | 0 | tt |  | 0 |
 | sequencer testbench failures | 0 | 0 | RTL, run once |  |  |
@@ -52,9 +52,9 @@ The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores;
 | sequencer hold slack, routed, 5 % derate | at least 0 ns | 0.100 ns | flow's fast corner | 0.100 ns |  |
 | sequencer detailed-route violations | 0 | 0 | run once |  |  |
 
-On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.31 V (ff_hot) and 0.90 V (ff_cold) of vdrv, and `band` at tt 0.19, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
+On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.30 V (ff_hot) and 0.87 V (ff_cold) of vdrv, and `band` at tt 0.18, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
 
-Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds two cases found in recorded runs (the on-time loop at the crossing ss_hot with low resistors and capacitors, and output power at 960 MHz at ss_hot) and the CI time, which is over its 30-minute aim.
+Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds only the CI time, which is over its 30-minute aim. Output power over the band at ss_hot (13.34, 13.14 and 13.02 dBm at 860, 915 and 960 MHz) and the on-time loop at the six crossings of the ranges are recorded runs (`doc/recorded_runs.rst`); both were short before the on-time loop and the driver's cut timing changed (`doc/design_notes.rst`).
 
 ### The drawn core
 
@@ -62,7 +62,7 @@ Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is m
 
 | corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| `core_output_power` (at least 13 dBm) | 15.51 | 13.46 | 14.15 | 16.59 | 17.09 |
+| `core_output_power` (at least 13 dBm) | 15.50 | 13.45 | 14.15 | 16.58 | 17.09 |
 
 ![core layout](doc/inswing_core_layout.png)
 
@@ -70,7 +70,7 @@ Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is m
 
 ### Change from the schematic core
 
-The same rows with every block as its schematic (`signoff sim signoff/inswing.toml pa band --schematic`, the core with no wiring loads), against the figures above with the core extracted:
+The same rows with every block as its schematic (`signoff sim signoff/inswing.toml pa band --schematic`, the core with no wiring loads), against the core extracted in the fresh-clone CI run made before the on-time loop, the driver's cut timing and the benches' Newton tolerance last changed. Both columns are from before those changes, so they compare like with like; the figures above moved by at most 0.06 dB (ss_cold) and 0.06 point of efficiency since.
 
 | row | netlist | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -88,11 +88,13 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### Driver supply
 
-`pa` gives the driver supply as a whole (63.8 mW at tt with the extracted core). Device currents are read by instance name, which only the schematic netlist keeps, so the split by stage is the recorded run `driver_split` (`make records`, schematic core, 58.9 mW in all at tt): the core's last stage 26.4 mW, the driver's output stage 16.1 mW and the stage before it 6.2 mW, the last carrier gate 2.7 mW, the carrier inverter 1.5 mW, and the input inverters, timer, on-time loop, latches and limit 6.0 mW. No sizing change was made against it yet, and PAE stays under its stretch row.
+`pa` gives the driver supply as a whole (63.9 mW at tt with the extracted core). Device currents are read by instance name, which only the schematic netlist keeps, so the split by stage is the recorded run `driver_split` (`make records`, schematic core, 58.9 mW in all at tt): the core's last stage 26.4 mW, the driver's output stage 16.1 mW and the stage before it 6.2 mW, the last carrier gate 2.7 mW, the carrier inverter 1.5 mW, and the input inverters, timer, on-time loop, latches and limit 6.0 mW. No sizing change was made against it yet, and PAE stays under its stretch row.
 
 ### CI time
 
-The figures above are from the last fresh-clone runs of `.ci/run` (empty HOME, 8 cores), which were green with both configurations in `SIGNOFF PASS` and gave the same figures to every printed digit. The last took 38.0 minutes (269 minutes of CPU) and the one before it, on the same circuits and benches, 45.1 minutes (310 minutes of CPU). That is over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The run before those two, with the longer `receiver_start`, took 47.3 minutes. The run before this round of work took 27.7 minutes (206 minutes of CPU). Since then the `model` bench adds a whole chain at each corner and the sequencer's flow runs OpenROAD, about 20 minutes of CPU together, and in the 45.1-minute run the benches that did not change took 1.2 to 2 times as long a run as in a whole `signoff run` made here on the same circuits earlier the same day (`pa` 248 s against 165 s, `on_time_loop` 325 s against 274 s, `vdd_loss` 291 s against 202 s, a sample of `on_time_mismatch` 54 s against 27 s; a `pa` run alone takes about 110 s). `wakeup`, `wakeup_peak` and `reset_in_packet` now keep ngspice's trtol at 7 where the sequencer's XSPICE devices had tightened it to 1, which halved their time points with the same figures, and `receiver_start` ends where its figures do (`doc/design_notes.rst`, `doc/recorded_runs.rst`). No further cut was found that keeps every judged figure: the longest benches are now `pa` (ten runs, five of them at 2.0 V for the peak row), `wakeup`, the 30 samples of `on_time_mismatch`, `on_time_loop` and `wakeup_peak`.
+The figures above are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores), which was green with both configurations in `SIGNOFF PASS`. It took 32.3 minutes (212 minutes of CPU), over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The two runs before it, on the circuits before the on-time loop last changed, took 38.0 and 45.1 minutes (269 and 310 minutes of CPU) for the same figures.
+
+Three changes cut the CPU by a fifth. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. Against that, `on_time_loop` now steps at 165 ns instead of 115 ns, because the loop starts from a lower tap and needs the time to settle. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees) and a 100 ps step limit in `vdd_absent` (no gain). `doc/recorded_runs.rst` gives each before and after. The benches that take longest are `on_time_loop`, `vdd_loss`, the 30 samples of `on_time_mismatch`, `wakeup` and `pa`.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
@@ -110,24 +112,24 @@ The command bench `model` runs at each corner on the extracted core, with the ot
 | model | the steady state at 915 MHz and the corner's drain supply, and the drain supply 10 dB down in output power (`scipy.optimize.brentq`) | `pout_model_dbm`, `backoff_de_pct` |
 | whole chain | `benches/pa.sp` with its includes, at the same corner | `pout_chain_dbm`, `pout_error_db` |
 
-From `make model-sweep` (each corner's `signoff sim signoff/inswing.toml model`, one at a time; model against extracted core and schematic blocks):
+From the `model` bench in the fresh-clone CI run above (model against extracted core and schematic blocks):
 
 | corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| R_on at the gate's top (ohm) | 2.17 | 3.48 | 1.93 | 2.67 | 1.61 |
+| R_on at the gate's top (ohm) | 2.17 | 3.46 | 1.93 | 2.66 | 1.61 |
 | drain capacitance (pF) | 6.09 | 6.73 | 6.72 | 5.50 | 5.49 |
-| gate rise / fall (ps) | 179 / 170 | 211 / 235 | 179 / 160 | 186 / 200 | 137 / 134 |
-| on-time, model / transistors (%) | 40.18 / 40.02 | 40.24 / 39.21 | 39.94 / 39.74 | 40.50 / 40.45 | 40.29 / 40.15 |
-| output power, model / transistors (dBm) | 15.60 / 15.62 | 13.23 / 13.17 | 14.49 / 14.55 | 16.34 / 16.35 | 17.27 / 17.30 |
-| `model_agreement` (at most 0.8 dB) | 0.02 | 0.06 | 0.06 | 0.01 | 0.03 |
-| drain efficiency, model / transistors (%) | 62.4 / 61.8 | 54.4 / 53.6 | 60.9 / 60.5 | 61.8 / 61.0 | 67.6 / 66.9 |
+| gate rise / fall (ps) | 179 / 171 | 213 / 236 | 179 / 161 | 187 / 200 | 138 / 134 |
+| on-time, model / transistors (%) | 40.06 / 39.87 | 40.16 / 39.06 | 40.00 / 39.35 | 40.51 / 40.39 | 40.28 / 39.98 |
+| output power, model / transistors (dBm) | 15.58 / 15.60 | 13.20 / 13.14 | 14.50 / 14.49 | 16.34 / 16.33 | 17.27 / 17.28 |
+| `model_agreement` (at most 0.8 dB) | 0.02 | 0.06 | 0.003 | 0.01 | 0.01 |
+| drain efficiency, model / transistors (%) | 62.4 / 61.8 | 54.3 / 53.6 | 60.9 / 60.5 | 61.8 / 61.0 | 67.6 / 67.0 |
 | `backoff_efficiency` (stretch, at least 30 %) | 63.0 | 55.4 | 61.3 | 62.9 | 68.1 |
 | drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
-| CPU: block runs / model / whole chain (s) | 7.1 / 3.2 / 42.3 | 8.8 / 3.4 / 42.5 | 7.5 / 3.8 / 56.5 | 7.9 / 3.3 / 42.3 | 8.2 / 3.2 / 53.7 |
+| CPU: block runs / model / whole chain (s) | 12.1 / 4.6 / 78.2 | 16.6 / 5.4 / 72.9 | 12.4 / 5.6 / 79.5 | 14.2 / 5.5 / 77.2 | 17.5 / 6.1 / 87.2 |
 
-The CPU times are from that run, on a quiet machine. `signoff sim signoff/inswing.toml model --corner tt --out build/model/tt`, and the same at ss_hot, run side by side on a loaded machine, printed the same figures with block runs of 12.9 s and 14.3 s and whole chains of 91.4 s and 80.8 s. Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
+The CPU times are from that run, with ten jobs on eight cores; `make model-sweep`, which runs the corners one at a time on a quiet machine, took 7 to 9 s of block runs and 42 to 57 s of whole chain a corner (before the last change of the on-time loop). Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
 
-Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the same runs' block figures, each moved alone; `records/model_sensitivity.txt` holds every corner):
+Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the block figures of `make model-sweep`, each moved alone; `records/model_sensitivity.txt` holds every corner):
 
 | parameter moved | tt (dB per unit) | ss_hot (dB per unit) |
 |---|---|---|
@@ -138,7 +140,7 @@ Output power moves most with the on-time, then R_on and C (`model/sensitivity.py
 | gate fall time, per ps | -0.003 | -0.004 |
 | gate rise time, per ps | -0.003 | -0.003 |
 
-The on-time is where the model's error comes from. At ss_hot the gate run balances the loop at 40.24 % where the whole chain holds 39.21 %, which alone puts the model about 0.16 dB high, and the rest of the model sits about 0.1 dB low, so the two partly cancel. In the model's own tests a factor of 2 in R_on or C moves output power by 0.4 dB or more. `make model-sweep` writes the datasheet's curves (`doc/model_curves.png`, `doc/model_waveforms.png`) and `records/model_sweep.csv`. Between the cold and hot corner runs of one process the sweep takes every block figure (the switch's current surface, the drain's charge curve and the gate waveform) as linear in temperature: each moves smoothly with temperature over -40 to 125 C, and a block run at each temperature would cost a corner each. tt is run at 27 C only, so its temperature curve is not drawn.
+The on-time is where the model's error comes from. At ss_hot the gate run balances the loop at 40.16 % where the whole chain holds 39.06 %, which alone puts the model about 0.17 dB high, and the rest of the model sits about 0.1 dB low, so the two partly cancel. In the model's own tests a factor of 2 in R_on or C moves output power by 0.4 dB or more. `make model-sweep` writes the datasheet's curves (`doc/model_curves.png`, `doc/model_waveforms.png`), `records/model_sweep.csv` and the sensitivities; the committed ones were made before the on-time loop and the driver's cut timing last changed, and were not made again. Between the cold and hot corner runs of one process the sweep takes every block figure (the switch's current surface, the drain's charge curve and the gate waveform) as linear in temperature: each moves smoothly with temperature over -40 to 125 C, and a block run at each temperature would cost a corner each. tt is run at 27 C only, so its temperature curve is not drawn.
 
 ![model curves](doc/model_curves.png)
 
