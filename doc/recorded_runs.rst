@@ -575,6 +575,19 @@ the last 20 ns before the step, so the margins printed there are read from a
 loop that has not quite settled. The other benches of the table above were not
 run again with this change.
 
+Settling of the loop from its lower start tap
+---------------------------------------------
+
+Since the loop starts from 12 % of vdrv, it approaches its balance from below
+for longer. Scratch copies of ``pa`` ending at 180 ns (figures over the last
+20 cycles, from 158 ns) gave 15.606 dBm, 61.80 % and 39.93 % at tt and
+13.142 dBm and 39.07 % at ss_hot, against 15.596 dBm, 61.77 % and 39.87 %,
+and 13.141 dBm and 39.07 %, from the committed deck ending at 120 ns (the CI
+run that the README names). ``on_time_mismatch`` without mismatch
+(``--samples 0``) gave 39.758 % from its committed 100 ns and 39.891 % from a
+copy ending at 180 ns, so its samples read about 0.13 point low; with the
+row's margins of 1.0 and 1.7 points the bench was left at 100 ns.
+
 Model sweep
 -----------
 
