@@ -613,7 +613,8 @@ Sparse gave nothing, and a looser step limit gave nothing either, because
 the trapezoidal error control, not the limit, sets the step. reltol 2e-3
 took a third of the iterations away. The whole-chain benches and
 ``powerdown`` now set it, and at tt their figures moved by at most 0.01 dB,
-0.01 point of on-time and 3 mV (recorded runs). ``on_time_loop`` keeps
+0.01 point of on-time and 3 mV, and the power-down current by 0.4 % (recorded
+runs). ``on_time_loop`` keeps
 ngspice's default, because there the phase margin moved by 1 to 2 degrees.
 ``core`` got the 20 ps step limit that had been undone while it measured the
 on-time by a time average, and ``make signoff`` runs ten jobs, so each

@@ -94,7 +94,7 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 The figures above are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores), which was green with both configurations in `SIGNOFF PASS`. It took 32.3 minutes (212 minutes of CPU), over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The two runs before it, on the circuits before the on-time loop last changed, took 38.0 and 45.1 minutes (269 and 310 minutes of CPU) for the same figures.
 
-Three changes cut the CPU by a fifth. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. Against that, `on_time_loop` now steps at 165 ns instead of 115 ns, because the loop starts from a lower tap and needs the time to settle. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees) and a 100 ps step limit in `vdd_absent` (no gain). `doc/recorded_runs.rst` gives each before and after. The benches that take longest are `on_time_loop`, `vdd_loss`, the 30 samples of `on_time_mismatch`, `wakeup` and `pa`.
+Three changes cut the CPU by a fifth. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. Against that, `on_time_loop` now steps at 165 ns instead of 115 ns, because the loop starts from a lower tap and needs the time to settle. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees) and a 100 ps step limit in `vdd_absent` (no gain). `doc/recorded_runs.rst` gives each before and after. The benches that take longest are `on_time_loop`, `vdd_loss`, the 30 samples of `on_time_mismatch`, `wakeup` and `pa`.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
