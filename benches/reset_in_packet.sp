@@ -6,8 +6,9 @@ inswing reset_in_packet: the sequencer is reset during a packet at full output
 .param freq=915e6
 .param period=31.25n
 .param edge=200p
-* enable launched on the clock edge at 67.5 ns, two clocks after reset release, withdrawn ten clocks later
-.param launch_on={5n+2*period}
+* reset released at 2 ns, ahead of the first clock edge; enable launched on the edge at 36.25 ns,
+* two clocks after the release, withdrawn ten clocks later
+.param launch_on={5n+period}
 .param launch_off={launch_on+10*period}
 
 * board supplies
@@ -16,7 +17,7 @@ Vvdd vdd_board 0 {vdd}
 * clock, reset and enable from the chip's own domain, on a supply that is not counted
 .include $ROOT/benches/clock.inc
 * released at 20 ns, asserted again in the packet, away from any clock edge
-Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd} {launch_on+5.3*period} {vdd} {launch_on+5.3*period+edge} 0)
+Vreset reset_source 0 pwl(0 0 2n 0 {2n+edge} {vdd} {launch_on+5.3*period} {vdd} {launch_on+5.3*period+edge} 0)
 * D moves half a period ahead of each launch edge
 Venable enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
 + {launch_off-period/2} {vdd} {launch_off-period/2+edge} 0)
@@ -37,14 +38,14 @@ set num_threads=1
 * points; xtrtol keeps the 7 that every other bench runs with, under pa's 20 ps step limit.
 set xtrtol=7
 save drain vss xpa.gate i(Vvdrain)
-tran 4p 290n 0 20p
+tran 4p 258.75n 0 20p
 
-* reset at 233.1 ns; judged over the last 30 ns
+* reset at 201.9 ns; judged over the last 30 ns
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=260n to=290n
-meas tran idrain avg i(Vvdrain) from=260n to=290n
+meas tran gate_peak_v max vgs from=228.75n to=258.75n
+meas tran idrain avg i(Vvdrain) from=228.75n to=258.75n
 let drain_ma = -1e3*idrain
 echo "vds_peak_v = $&vds_peak_v"
 echo "gate_peak_v = $&gate_peak_v"

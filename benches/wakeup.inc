@@ -6,9 +6,9 @@
 .param freq=915e6
 .param period=31.25n
 .param edge=200p
-* enable launched on the clock edge at 67.5 ns, two clocks after reset release, withdrawn
-* packet_clocks later; the deck sets packet_clocks
-.param launch_on={5n+2*period}
+* reset released at 2 ns, ahead of the first clock edge, and the enable launched on the edge at
+* 36.25 ns, two clocks after the release, withdrawn packet_clocks later; the deck sets packet_clocks
+.param launch_on={5n+period}
 .param launch_off={launch_on+packet_clocks*period}
 .csparam freq={freq}
 .csparam launch_on={launch_on}
@@ -19,7 +19,7 @@ Vvdd vdd_board 0 {vdd}
 
 * clock, reset and enable from the chip's own domain, on a supply that is not counted
 .include $ROOT/benches/clock.inc
-Vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd})
+Vreset reset_source 0 pwl(0 0 2n 0 {2n+edge} {vdd})
 * D moves half a period ahead of each launch edge
 Venable enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
 + {launch_off-period/2} {vdd} {launch_off-period/2+edge} 0)

@@ -1,7 +1,7 @@
 inswing wakeup: sequencer raises the enables, the amplifier runs to the end of the packet
 
-* seven clocks of packet: the output settles within 164 ns of the enable edge at every corner,
-* 33 ns before the last 20 cycles that set the final power; the run stops just after the
+* seven clocks of packet: the output settles within 173 ns of the enable edge at every corner,
+* 24 ns before the last 20 cycles that set the final power; the run stops just after the
 * withdrawal, which the post script needs to find the packet's end
 .param packet_clocks=7
 .include $ROOT/benches/wakeup.inc
