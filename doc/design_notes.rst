@@ -573,34 +573,44 @@ ss_hot (was 163.9) and 169.4 ns at ff_cold (was 154.1), because the loop now
 starts short; the first pulses are shorter too, and ``wakeup_peak`` at 2.0 V
 fell to 3.68 V at ss_cold (was 3.95) and 4.05 V at ff_cold (was 4.08).
 
-On-phase ended by the carrier at 960 MHz at ss_hot
---------------------------------------------------
+On-phase held short at 960 MHz at ss_hot
+----------------------------------------
 
 ``band`` at ss_hot gave 11.18 dBm at 960 MHz, 2 dB under 915 MHz, with the
-switch on for 30.3 % and no on-phase ended by the timer (recorded runs). The
-cause was the windup guard, not the carrier. The cut detector took the carrier
-from ``in_b``, which at ss_hot falls about 150 ps before ``in_sharp``, the
-nand3's own input. At 960 MHz an on-phase that the timer ended in the last
-150 ps of the carrier's high phase therefore raised no cut, the guard saw a
-run of quiet cycles and held the timer back, and the on-phase stayed with the
-carrier. Three attempts, each a scratch run of ``pa`` at 960 MHz at ss_hot
-(``scratch/pa960``, ``pa`` with its frequency parameter changed) and of
-``pa`` at tt:
+switch on for 30.3 % (recorded runs). A scratch copy of ``pa`` at 960 MHz
+with the driver's nodes saved showed the windup guard at work. The cut
+detector took the carrier from ``in_b``, which at ss_hot falls about 150 ps
+before ``in_sharp``, the nand3's own input. An on-phase that the timer ended
+in the carrier's last 150 ps therefore raised only a runt on ``cut`` (1.42 V),
+``quiet_cut`` sat at 1.49 V, and the guard held the control at 0.82 V, so the
+timer ran out 260 ps before the carrier fell. Its output stage (a 2 um pfet
+into about 25 um of gate) then took some 400 ps to end the on-phase, the
+nand3's output only fell to 0.43 V, and the switch gate peaked at 2.28 V of
+3.0 V. Three attempts, each a scratch run of ``pa`` at 960 MHz at ss_hot
+(``pa`` with its frequency parameter changed) and of ``pa`` at tt:
 
-1. A two-inverter buffer on the timer's output, so that it ends the on-phase
-   with a sharp edge. The timer then ended nothing at all: the on-time went to
-   62.7 % at 960 MHz at ss_hot (15.50 dBm at 43.5 %) and 49.4 % at tt.
+1. A two-inverter buffer on the timer's output, for a sharp end of the
+   on-phase. It adds about 280 ps at ss_hot, so even with the control at
+   0 V the shortest on-phase was too long: 62.7 % at 960 MHz at ss_hot
+   (15.50 dBm at 43.5 %) and 49.4 % at tt, with 146.9 mW of supply at tt.
    Undone.
 2. The cut detector's carrier taken from ``in_sharp`` through one more
    inverter, so that the cut follows the carrier that the nand3 sees. 960 MHz
-   at ss_hot gave 13.04 dBm at 39.2 %, and tt was unchanged (15.62 dBm at
-   40.0 %), but with the guard no longer acting the loop at ss_hot had 51.2
-   degrees of phase margin (``on_time_loop``). Not kept alone.
-3. Attempt 2 with the on-time loop of the note above, whose integrator is 1.5
-   times slower and whose guard acts fully or not at all. This is the design
-   now: ``band`` at ss_hot gives 13.34, 13.14 and 13.02 dBm at 860, 915 and
-   960 MHz (``signoff sim signoff/inswing.toml band --corner ss_hot``), and
-   the loop has 66.9 degrees at ss_hot.
+   at ss_hot gave 13.04 dBm at 39.2 %, with ``cut`` reaching 3.11 V and the
+   gate 2.73 V, and tt was unchanged (15.62 dBm at 40.0 %). But with the guard
+   no longer half on, the loop at ss_hot had 51.2 degrees of phase margin
+   (``on_time_loop``), against 62.9 before. Not kept alone.
+3. Attempt 2 with less loop gain. Two variants on the old loop were tried:
+   the integrator's resistor at 0.7 times with its MIM doubled (13.01 dBm at
+   960 MHz, 73.3 degrees at ss_hot but unsettled at the step), and the
+   transconductor's tail halved with its degeneration doubled (13.02 dBm,
+   63.6 degrees at ss_hot, but -25.7 degrees at ss_cold, where the loop was
+   47 mV from its reference at the step). Neither was kept. Attempt 2 with
+   the on-time loop of the note above, whose integrator is 1.5 times slower,
+   whose guard acts fully or not at all and whose start tap sits under every
+   balance, is the design now: ``band`` at ss_hot gives 13.34, 13.14 and
+   13.02 dBm at 860, 915 and 960 MHz (``signoff sim signoff/inswing.toml band
+   --corner ss_hot``), and the loop has 66.9 degrees at ss_hot.
 
 CI at 32 minutes with a looser Newton tolerance
 -----------------------------------------------

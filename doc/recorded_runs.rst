@@ -141,15 +141,16 @@ the driver's ``cut`` and the switch gate. It gave 11.20 dBm (the same as
 0.81 V by 60 ns and stayed there, far from either rail. Over the last 19
 cycles the switch gate peaked at 2.31 to 2.34 V of the 3.0 V vdrv, and
 ``cut`` (high when the timer, not the carrier, ends an on-phase) rose only to
-1.36 V, so no on-phase was ended by the timer. At ss_hot the chain shortens
-the carrier's high phase by about 70 ps, and at 960 MHz what is left ends each
-on-phase before the timer and is too short for the taper to charge the
-switch gate fully; the windup guard then keeps the loop from asking for more.
+1.36 V. This was read then as no on-phase ended by the timer: at ss_hot the
+chain shortens the carrier's high phase by about 70 ps, and at 960 MHz what is
+left seemed to end each on-phase before the timer and to be too short for the
+taper to charge the switch gate fully.
 
-The guard was the cause: the cut detector took an earlier copy of the carrier
-than the nand3 does, so the timer's own ends of an on-phase went unseen at
-960 MHz (design notes, "On-phase ended by the carrier at 960 MHz at
-ss_hot"). With the cut timed from the nand3's carrier and the new on-time
+Later runs with the driver's nodes saved put the cause in the windup guard:
+the cut detector took an earlier copy of the carrier than the nand3 does, so
+at 960 MHz the timer's own ends of an on-phase raised only runts, the guard
+held the timer short, and its slow output edge left the switch gate low
+(design notes, "On-phase held short at 960 MHz at ss_hot"). With the cut timed from the nand3's carrier and the new on-time
 loop, ``signoff sim signoff/inswing.toml band --corner ss_hot`` gave:
 
 .. list-table::
@@ -433,6 +434,22 @@ its on-time from the crossings: 15.505 dBm, 61.63 %, on-time 39.64 % and
 peak 3.382 V at tt, against 15.513 dBm, 61.65 %, 39.65 % and 3.387 V with
 the 4 ps step (the same CI run). The run took 22 s beside three other
 ``signoff sim`` runs, against 156 s in that CI run.
+
+Wake-up benches one clock shorter
+---------------------------------
+
+``wakeup``, ``wakeup_peak`` and ``reset_in_packet`` spent their first 67.5 ns
+with the amplifier off, waiting for the enable two clocks after a reset
+released at 20 ns. The reset is now released at 2 ns, ahead of the first
+clock edge at 5 ns, so the enable launches at 36.25 ns and each run is
+31.25 ns shorter. At tt (``signoff sim``, against the 32.3-minute CI run)
+``wakeup`` gave 15.581 dBm settled in 151.913 ns (the same to every printed
+digit), ``wakeup_peak`` 3.7523 V against 3.7526 V, and ``reset_in_packet``
+3.7291 V of peak and 191 uV of gate after the reset, against 3.7291 V and
+190 uV.
+
+A 1 ns step limit in ``powerdown`` (was 200 ps) gave 0.2367 uA against
+0.2327 uA at tt in a run only a tenth shorter, so it was undone.
 
 Crossings of the ranges
 -----------------------
