@@ -272,7 +272,7 @@ No output glitches or skips a stage in any of these cases (``sequencer_bench``).
 Performance
 -----------
 
-Every figure in the table comes from the CI run named in the README
+Every figure in the table comes from the last CI run named in the README
 (``signoff run`` of ``signoff/inswing.toml`` and ``signoff/inswing_core.toml``
 in a fresh clone). The bench column names the run that made the figure, and
 the netlist column says what it simulates. The core is the only drawn block.

@@ -634,5 +634,13 @@ The fresh-clone run with these changes and the new on-time loop took 32.3
 minutes (212 minutes of CPU), against 38.0 and 45.1 minutes (269 and 310)
 before. The loop now starts from a lower tap, and ``on_time_loop`` steps at
 165 ns instead of 115 ns to let it settle, which costs a fifth more in that
-bench. CI stays over its 30-minute aim, listed as ``ci_time`` in
+bench. The wake-up benches then had their reset released ahead of the first
+clock edge, which takes 31.25 ns of idle chain off each run with the same
+figures at tt, and a 1 ns step limit in ``powerdown`` was tried and undone
+(recorded runs). The next fresh-clone run took 34.4 minutes (242 minutes of
+CPU), with two scratch simulations of the 960 MHz attempts beside it for
+its first quarter of an hour. What is left to cut without moving a judged
+figure (a looser step in ``level_shifter``, xtrtol in ``sequencer_timing``)
+is a few percent of the CPU, under the machine's own spread from run to run.
+CI stays over its 30-minute aim, listed as ``ci_time`` in
 ``signoff/pending``.

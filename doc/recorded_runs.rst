@@ -446,7 +446,10 @@ clock edge at 5 ns, so the enable launches at 36.25 ns and each run is
 ``wakeup`` gave 15.581 dBm settled in 151.913 ns (the same to every printed
 digit), ``wakeup_peak`` 3.7523 V against 3.7526 V, and ``reset_in_packet``
 3.7291 V of peak and 191 uV of gate after the reset, against 3.7291 V and
-190 uV.
+190 uV. The next fresh-clone CI run gave the same figures at every other
+corner within 0.005 dB and 3.4 mV, but ``wakeup`` at ss_cold settled in
+143.2 ns against 139.9 ns; the cause was not looked into. The worst
+corner (ss_hot, 172.7 ns) did not move.
 
 A 1 ns step limit in ``powerdown`` (was 200 ps) gave 0.2367 uA against
 0.2327 uA at tt in a run only a tenth shorter, so it was undone.
