@@ -16,7 +16,7 @@ Vvdd vdd_board 0 {vdd}
 
 * clock, reset and enable from the chip's own domain, on a supply that is not counted
 .include $ROOT/benches/clock.inc
-* released at 20 ns, asserted again in the packet, away from any clock edge
+* asserted again in the packet, away from any clock edge
 Vreset reset_source 0 pwl(0 0 2n 0 {2n+edge} {vdd} {launch_on+5.3*period} {vdd} {launch_on+5.3*period+edge} 0)
 * D moves half a period ahead of each launch edge
 Venable enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
