@@ -325,9 +325,8 @@ Curves
 
 The curves are the model's, from ``make model-sweep`` (recorded in
 ``doc/recorded_runs.rst``), with transistor points from the same run on
-them: each corner's whole chain at 915 MHz, and ``band`` at tt. That run
-was made before the on-time loop and the driver's cut timing last changed, and
-was not made again. Each corner's curve uses that corner's own block runs. Between the cold and hot corners of
+them: each corner's whole chain at 915 MHz, and ``band`` at tt, made on the
+committed circuits. Each corner's curve uses that corner's own block runs. Between the cold and hot corners of
 one process the model takes every block figure as linear in temperature, so
 the temperature curves are exact at their ends only, and tt has a point, not
 a curve.

@@ -617,11 +617,13 @@ another (its block runs, the model and the whole chain), ``band`` at tt, then
 supply from the back-off supply to 2.0 V, and over -40 to 125 C, and
 ``model/sensitivity.py`` at each corner. It writes ``doc/model_curves.png``,
 ``doc/model_waveforms.png``, ``records/model_sweep.csv`` and
-``records/model_sensitivity.txt``. It was run once on the committed model and
-benches; the bench's figures at each corner are in the README. Transistor
-points on the curves are the bench's own whole chain at 915 MHz (every
-corner) and ``band`` at tt (15.77, 15.62 and 15.56 dBm at 860, 915 and
-960 MHz).
+``records/model_sensitivity.txt``. It was last run on the committed circuits
+after the on-time loop and the driver's cut timing changed, at ngspice's
+default reltol in the block runs and 2e-3 in the whole chain; its bench
+figures at each corner are those of the CI run in the README's model table.
+Transistor points on the curves are the bench's own whole chain at 915 MHz
+(every corner) and ``band`` at tt (15.74, 15.60 and 15.54 dBm at 860, 915
+and 960 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -633,17 +635,17 @@ corner) and ``band`` at tt (15.77, 15.62 and 15.56 dBm at 860, 915 and
      - ff_hot
      - ff_cold
    * - output power at 860 / 960 MHz (dBm)
-     - 15.77 / 15.52
-     - 13.41 / 13.13
-     - 14.67 / 14.41
-     - 16.49 / 16.26
-     - 17.43 / 17.21
+     - 15.75 / 15.50
+     - 13.38 / 13.10
+     - 14.68 / 14.41
+     - 16.49 / 16.27
+     - 17.43 / 17.20
    * - drain efficiency at 860 / 960 MHz (%)
      - 63.6 / 61.2
      - 55.8 / 53.1
      - 62.7 / 59.5
-     - 62.3 / 60.9
-     - 68.4 / 66.6
+     - 62.3 / 61.0
+     - 68.3 / 66.6
 
 At ss_hot the model gave 13.13 dBm at 960 MHz, where ``band`` then gave
 11.18 dBm (recorded runs above). The model holds the
@@ -651,8 +653,8 @@ on-time at the loop's balance found at 915 MHz and takes the gate waveform of
 915 MHz, so the 2 dB drop was not in the switch and network. This agreed
 with the scratch runs of ``pa`` at 960 MHz above, which found the chain's
 on-time at 30.3 % there. With the driver's cut and the loop changed, ``band``
-at ss_hot gives 13.02 dBm at 960 MHz. The sweep was not run again after that
-change.
+at ss_hot gives 13.02 dBm at 960 MHz, and the model of the last sweep
+13.10 dBm.
 The temperature curves take each block figure linear in temperature between
 the cold and hot runs of one process, so they are exact at the corners alone.
 

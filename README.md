@@ -127,20 +127,20 @@ From the `model` bench in the fresh-clone CI run above (model against extracted 
 | drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
 | CPU: block runs / model / whole chain (s) | 12.1 / 4.6 / 78.2 | 16.6 / 5.4 / 72.9 | 12.4 / 5.6 / 79.5 | 14.2 / 5.5 / 77.2 | 17.5 / 6.1 / 87.2 |
 
-The CPU times are from that run, with ten jobs on eight cores; `make model-sweep`, which runs the corners one at a time on a quiet machine, took 7 to 9 s of block runs and 42 to 57 s of whole chain a corner (before the last change of the on-time loop). Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
+The CPU times are from that run, with ten jobs on eight cores; `make model-sweep`, which runs the corners one at a time, took 14 to 23 s of block runs and 62 to 106 s of whole chain a corner in its last run, and 7 to 9 s and 42 to 57 s in an earlier one: the machine's speed moves that much. Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
 
-Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the block figures of `make model-sweep`, each moved alone; `records/model_sensitivity.txt` holds every corner):
+Output power moves most with the on-time, then R_on and C (`model/sensitivity.py` on the block figures of `make model-sweep`, each moved alone, run after the last circuit change; `records/model_sensitivity.txt` holds every corner):
 
 | parameter moved | tt (dB per unit) | ss_hot (dB per unit) |
 |---|---|---|
-| on-time, per point | +0.155 | +0.158 |
+| on-time, per point | +0.155 | +0.159 |
 | switch R_on, per % | -0.017 | -0.025 |
 | drain capacitance, per % | -0.013 | -0.013 |
 | bond wires (drain and vss), per % | -0.009 | -0.006 |
 | gate fall time, per ps | -0.003 | -0.004 |
 | gate rise time, per ps | -0.003 | -0.003 |
 
-The on-time is where the model's error comes from. At ss_hot the gate run balances the loop at 40.16 % where the whole chain holds 39.06 %, which alone puts the model about 0.17 dB high, and the rest of the model sits about 0.1 dB low, so the two partly cancel. In the model's own tests a factor of 2 in R_on or C moves output power by 0.4 dB or more. `make model-sweep` writes the datasheet's curves (`doc/model_curves.png`, `doc/model_waveforms.png`), `records/model_sweep.csv` and the sensitivities; the committed ones were made before the on-time loop and the driver's cut timing last changed, and were not made again. Between the cold and hot corner runs of one process the sweep takes every block figure (the switch's current surface, the drain's charge curve and the gate waveform) as linear in temperature: each moves smoothly with temperature over -40 to 125 C, and a block run at each temperature would cost a corner each. tt is run at 27 C only, so its temperature curve is not drawn.
+The on-time is where the model's error comes from. At ss_hot the gate run balances the loop at 40.16 % where the whole chain holds 39.06 %, which alone puts the model about 0.17 dB high, and the rest of the model sits about 0.1 dB low, so the two partly cancel. In the model's own tests a factor of 2 in R_on or C moves output power by 0.4 dB or more. `make model-sweep` writes the datasheet's curves (`doc/model_curves.png`, `doc/model_waveforms.png`), `records/model_sweep.csv` and the sensitivities, here from a run on the committed circuits. Between the cold and hot corner runs of one process the sweep takes every block figure (the switch's current surface, the drain's charge curve and the gate waveform) as linear in temperature: each moves smoothly with temperature over -40 to 125 C, and a block run at each temperature would cost a corner each. tt is run at 27 C only, so its temperature curve is not drawn.
 
 ![model curves](doc/model_curves.png)
 
