@@ -639,7 +639,9 @@ clock edge, which takes 31.25 ns of idle chain off each run with the same
 figures at tt, and a 1 ns step limit in ``powerdown`` was tried and undone
 (recorded runs). The next fresh-clone run took 34.4 minutes (242 minutes of
 CPU), with two scratch simulations of the 960 MHz attempts beside it for
-its first quarter of an hour. What is left to cut without moving a judged
+its first quarter of an hour, and the run after it, on a quiet machine with
+only documents and the model sweep's outputs changed, 31.6 minutes (232
+minutes of CPU) with the same figures. What is left to cut without moving a judged
 figure (a looser step in ``level_shifter``, xtrtol in ``sequencer_timing``)
 is a few percent of the CPU, under the machine's own spread from run to run.
 CI stays over its 30-minute aim, listed as ``ci_time`` in

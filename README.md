@@ -13,7 +13,7 @@ clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off
 
 ## Results
 
-The figures are from the last two fresh-clone runs of `.ci/run` (empty HOME, 8 cores; see CI time below), which agree to the digits printed here, and in each of which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
+The figures are from the last three fresh-clone runs of `.ci/run` (empty HOME, 8 cores; see CI time below), which agree to the digits printed here, and in each of which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-The last fresh-clone run of `.ci/run` (empty HOME, 8 cores) was green with both configurations in `SIGNOFF PASS`. It took 34.4 minutes (242 minutes of CPU), with two scratch simulations of a design attempt running beside it for its first quarter of an hour. The run before it, on the same circuits with the wake-up benches one clock longer, took 32.3 minutes (212 minutes of CPU) on a quiet machine; the figures above are from that run, and the last run repeated every one of them except the wake-up benches' own, which moved by at most 0.005 dB and 3.4 mV, and 3.3 ns of wake-up at ss_cold (139.9 to 143.2 ns, `doc/recorded_runs.rst`). Both are over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The two runs before those, on the circuits before the on-time loop last changed, took 38.0 and 45.1 minutes (269 and 310 minutes of CPU) for the same figures.
+The last fresh-clone run of `.ci/run` (empty HOME, 8 cores), on the final circuits and benches and a quiet machine, was green with both configurations in `SIGNOFF PASS` and took 31.6 minutes (232 minutes of CPU). The one before it, on the same circuits and benches, took 34.4 minutes (242 minutes of CPU) with two scratch simulations of a design attempt running beside it for its first quarter of an hour. The run before those, on the same circuits with the wake-up benches one clock longer, took 32.3 minutes (212 minutes of CPU) on a quiet machine; the figures above are from that run, and the two later runs repeated every one of them except the wake-up benches' own, which moved by at most 0.005 dB and 3.4 mV, and 3.3 ns of wake-up at ss_cold (139.9 to 143.2 ns, `doc/recorded_runs.rst`). Both are over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The two runs before those, on the circuits before the on-time loop last changed, took 38.0 and 45.1 minutes (269 and 310 minutes of CPU) for the same figures.
 
 Three changes cut the CPU by a fifth. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. Since that run the reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Against that, `on_time_loop` now steps at 165 ns instead of 115 ns, because the loop starts from a lower tap and needs the time to settle. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `doc/recorded_runs.rst` gives each before and after. The benches that take longest are `on_time_loop`, `vdd_loss`, the 30 samples of `on_time_mismatch`, `wakeup` and `pa`.
 
