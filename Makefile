@@ -11,7 +11,7 @@ include tb/tb.mk
 include flow/flow.mk
 include model/model.mk
 
-.PHONY: all setup build pa test pytest signoff sizing records crossings datasheet-table clean
+.PHONY: all setup build pa test pytest signoff sizing records crossings datasheet-table ci-cpu clean
 
 all: build
 
@@ -71,6 +71,17 @@ datasheet-table:
 		$(foreach config,$(CONFIGS),--values build/signoff/$(basename $(notdir $(config)))/spec/values.csv) \
 		> doc/datasheet_results.rst.tmp
 	mv doc/datasheet_results.rst.tmp doc/datasheet_results.rst
+
+# CPU minutes of CI by bench: .ci/run with pidstat (sysstat) sampling every process once a
+# second. pidstat sees the whole machine, so run it in a fresh clone on an otherwise idle machine.
+ci-cpu:
+	@command -v pidstat >/dev/null || { echo "ci-cpu: pidstat (sysstat) is not installed" >&2; exit 1; }
+	@mkdir -p build/ci_cpu; \
+	pidstat -u -h -l 1 > build/ci_cpu/pidstat.log & sampler=$$!; \
+	status=0; .ci/run > build/ci_cpu/run.log 2>&1 || status=$$?; \
+	kill $$sampler; tail -n 4 build/ci_cpu/run.log; \
+	$(PYTHON) doc/cpu_table.py build/ci_cpu/pidstat.log || status=1; \
+	exit $$status
 
 # generated tables of the kit's devices, committed with their generator
 sizing: setup

@@ -285,10 +285,9 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 32.3 minutes in the last fresh-clone run (212 minutes of CPU), over
-       the 30-minute aim (``ci_time`` in ``signoff/pending``); the model,
-       the sequencer's flow and the longer on-time loop bench came since the
-       27.7-minute run
+     - 25.9 minutes in the last fresh-clone run (195.6 minutes of CPU, 8
+       cores), under the 30-minute aim; the README gives the CPU of each
+       bench
 
 On-time budget
 --------------

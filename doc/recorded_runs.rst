@@ -608,6 +608,53 @@ run that the README names). ``on_time_mismatch`` without mismatch
 copy ending at 180 ns, so its samples read about 0.13 point low; with the
 row's margins of 1.0 and 1.7 points the bench was left at 100 ns.
 
+Phase margin from the driver alone
+----------------------------------
+
+``on_time_loop`` runs the whole chain from the 0 dBm carrier and takes the
+largest share of CI's CPU (the README's table). A scratch copy of it fed the
+driver, clamp and core on the board from a vdrv-level pulse through 300 ohm
+with 150 ps edges (the set-up of ``limit_time``), in place of the receiver and
+level shifter, with the same reference step, record and transforms
+(``signoff sim`` of the copy at each corner). At tt it took 64 s of CPU
+against 160 s for the committed deck run alone: both need about 17,000 Newton
+iterations over their first 40 ns, but the receiver and shifter triple the
+device-load time of each (``rusage all``: 17.3 s against 5.8 s). Its phase
+margin is not the same figure, so the bench keeps the whole chain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - whole chain (the CI run that the README names)
+     - pulse high for 50 % of the period
+   * - tt
+     - 85.0 degrees, unity at 8.29 MHz
+     - 83.5 degrees, 8.25 MHz
+   * - ss_hot
+     - 66.9 degrees, 18.0 MHz
+     - 60.9 degrees, 18.5 MHz
+   * - ss_cold
+     - 87.0 degrees, 6.12 MHz
+     - 90.1 degrees, 6.96 MHz
+   * - ff_hot
+     - 80.1 degrees, 10.4 MHz
+     - 81.6 degrees, 9.50 MHz
+   * - ff_cold
+     - 83.8 degrees, 8.48 MHz
+     - 85.0 degrees, 9.56 MHz
+
+A scratch run of the whole chain to 160 ns found the carrier at the driver's
+input high for 49.5 % of the period at tt and 54.7 % at ss_hot (at half of
+vdrv, over the last 20 cycles), with the loop's control at 1.12 V and 0.99 V;
+the 50 % pulse gave 49.8 % and 49.4 % there, with the control at 1.15 V and
+0.89 V. The pulse's high time moves the margin at ss_hot a long way, but not
+towards the chain's figure: high for 45 % of the period it gave 68.7 degrees
+(unity at 14.6 MHz), and for 54.7 % only 51.2 degrees (24.4 MHz). So the
+loop's gain at ss_hot follows the shape of the carrier that the level shifter
+delivers, not only its duty, and the loop's margin there rests on the
+receiver and shifter that feed it.
+
 Model sweep
 -----------
 

@@ -13,7 +13,7 @@ clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off
 
 ## Results
 
-The figures are from the last three fresh-clone runs of `.ci/run` (empty HOME, 8 cores; see CI time below), which agree to the digits printed here, and in each of which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
+The figures are from the last fresh-clone runs of `.ci/run` (empty HOME, 8 cores; see CI time below), which agree to the digits printed here, and in each of which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures are from the last three fresh-clone runs of `.ci/run` (empty HOME, 8
 
 On-time limit: `pa` prints the highest voltage of the limit's output over its last 20 cycles, 0.14 V (tt), 0.07 V (ss_hot), 0.09 V (ss_cold), 0.30 V (ff_hot) and 0.87 V (ff_cold) of vdrv, and `band` at tt 0.18, 0.14 and 0.12 V at 860, 915 and 960 MHz: far from vdrv on every normal pulse, so the loop's on-phase stays under the limit. At ff_cold and 860 MHz it reaches 1.26 V of 3.6 V, so there the limit sits close above the longest normal pulses (`doc/recorded_runs.rst`).
 
-Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, holds only the CI time, which is over its 30-minute aim. Output power over the band at ss_hot (13.34, 13.14 and 13.02 dBm at 860, 915 and 960 MHz) and the on-time loop at the six crossings of the ranges are recorded runs (`doc/recorded_runs.rst`); both were short before the on-time loop and the driver's cut timing changed (`doc/design_notes.rst`).
+Both configurations end in `SIGNOFF PASS`. The PAE row is a stretch row and is missed; the back-off stretch row is met on the model. The datasheet (`doc/datasheet.rst`) gives every row at every corner. `signoff/pending`, which CI prints, is empty: every row is met and every part of the specification is built. Output power over the band at ss_hot (13.34, 13.14 and 13.02 dBm at 860, 915 and 960 MHz) and the on-time loop at the six crossings of the ranges are recorded runs (`doc/recorded_runs.rst`); both were short before the on-time loop and the driver's cut timing changed (`doc/design_notes.rst`).
 
 ### The drawn core
 
@@ -92,9 +92,38 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-The last fresh-clone run of `.ci/run` (empty HOME, 8 cores), on the final circuits and benches and a quiet machine, was green with both configurations in `SIGNOFF PASS` and took 31.6 minutes (232 minutes of CPU). The one before it, on the same circuits and benches, took 34.4 minutes (242 minutes of CPU) with two scratch simulations of a design attempt running beside it for its first quarter of an hour. The run before those, on the same circuits with the wake-up benches one clock longer, took 32.3 minutes (212 minutes of CPU) on a quiet machine; the figures above are from that run, and the two later runs repeated every one of them except the wake-up benches' own, which moved by at most 0.005 dB and 3.4 mV, and 3.3 ns of wake-up at ss_cold (139.9 to 143.2 ns, `doc/recorded_runs.rst`). Both are over the 30-minute aim, so `ci_time` stands in `signoff/pending`. The two runs before those, on the circuits before the on-time loop last changed, took 38.0 and 45.1 minutes (269 and 310 minutes of CPU) for the same figures.
+The last fresh-clone run of `.ci/run` (empty HOME) was made on an 8-core AMD EPYC virtual machine with 24 GB and nothing else running, on the circuits and benches committed now (commit fb782ee; the commits after it change documents, tests and make targets only). It was green with both configurations in `SIGNOFF PASS` and took 25.9 minutes, with 195.6 minutes of CPU. It gave every figure of the runs before it to the digits printed here: the datasheet's results table made from it is the committed file, unchanged. The same circuits and benches took 31.6 minutes (232 minutes of CPU) in the fresh-clone run before it, made in an earlier session on another machine of the same size, and 22.2 minutes in the project's own CI.
 
-Three changes cut the CPU by a fifth. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. Since that run the reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Against that, `on_time_loop` now steps at 165 ns instead of 115 ns, because the loop starts from a lower tap and needs the time to settle. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `doc/recorded_runs.rst` gives each before and after. The benches that take longest are `on_time_loop`, `vdd_loss`, the 30 samples of `on_time_mismatch`, `wakeup` and `pa`.
+CPU by bench in that run, from pidstat beside it (`make ci-cpu`, which runs `.ci/run` under pidstat and prints this table with `doc/cpu_table.py`):
+
+| bench or step | runs | CPU minutes | share |
+|---|---|---|---|
+| on_time_loop | 5 | 26.0 | 13 % |
+| wakeup | 5 | 16.2 | 8 % |
+| on_time_mismatch | 30 | 15.9 | 8 % |
+| vdd_loss | 5 | 15.3 | 8 % |
+| wakeup_peak | 5 | 14.3 | 7 % |
+| reset_in_packet | 5 | 14.0 | 7 % |
+| pa | 10 | 13.0 | 7 % |
+| carrier_loss | 5 | 9.5 | 5 % |
+| powerdown | 5 | 9.4 | 5 % |
+| receiver_start | 5 | 8.7 | 5 % |
+| model (5 corners) | | 8.6 | 4 % |
+| sequencer_timing | 5 | 7.4 | 4 % |
+| fault clamp_bleed_to_vdrv (powerdown) | 5 | 6.9 | 4 % |
+| receiver_duty | 30 | 6.7 | 3 % |
+| vdd_absent | 5 | 6.6 | 3 % |
+| level_shifter | 5 | 4.8 | 2 % |
+| band | 1 | 3.1 | 2 % |
+| fault shunt_mim_density (core) | 5 | 1.8 | 1 % |
+| core | 5 | 1.8 | 1 % |
+| sequencer flow (OpenROAD, Yosys, KLayout) | | 1.8 | 1 % |
+| signoff itself, set-up, build, pytest, DRC, LVS, extraction and the rest | | 1.5 | 1 % |
+| all | | 193.2 | |
+
+The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 193.2 of the 195.6 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work about one and a half times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
+
+Three changes cut the CPU by a fifth before that run. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. The reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `on_time_loop` on the driver, clamp and core alone, fed from a vdrv-level pulse, runs two and a half times faster but gives 60.9 degrees of phase margin at ss_hot against the whole chain's 66.9, so it keeps the whole chain. `doc/recorded_runs.rst` gives each before and after.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
@@ -125,7 +154,7 @@ From the `model` bench in the fresh-clone CI run above (model against extracted 
 | drain efficiency, model / transistors (%) | 62.4 / 61.8 | 54.3 / 53.6 | 60.9 / 60.5 | 61.8 / 61.0 | 67.6 / 67.0 |
 | `backoff_efficiency` (stretch, at least 30 %) | 63.0 | 55.4 | 61.3 | 62.9 | 68.1 |
 | drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
-| CPU: block runs / model / whole chain (s) | 12.1 / 4.6 / 78.2 | 16.6 / 5.4 / 72.9 | 12.4 / 5.6 / 79.5 | 14.2 / 5.5 / 77.2 | 17.5 / 6.1 / 87.2 |
+| CPU: block runs / model / whole chain (s) | 18.0 / 5.0 / 83.1 | 18.9 / 6.3 / 71.5 | 16.5 / 4.4 / 80.3 | 12.0 / 5.6 / 73.7 | 18.7 / 6.5 / 98.6 |
 
 The CPU times are from that run, with ten jobs on eight cores; `make model-sweep`, which runs the corners one at a time, took 14 to 23 s of block runs and 62 to 106 s of whole chain a corner in its last run, and 7 to 9 s and 42 to 57 s in an earlier one: the machine's speed moves that much. Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
 
@@ -176,12 +205,12 @@ make test
 | `sizing/` | the class-E_VV design-set solver, the ladder synthesis and the device sweeps (`make sizing`) |
 | `signoff/` | the two configurations, the copies of the locked limits and the pending list |
 | `records/` | the configuration of the crossings of the ranges (`make crossings`), and the model sweep's figures and sensitivities (`make model-sweep`) |
-| `tests/` | pytest of the solver, the model, the post script, the finger merge, the flow's figures and the datasheet table, and the planted faults |
-| `doc/` | the datasheet, design review, design notes, recorded runs, the curves and the layout picture |
+| `tests/` | pytest of the solver, the model, the post script, the finger merge, the flow's figures, the datasheet table and the CPU table, and the planted faults |
+| `doc/` | the datasheet, design review, design notes, recorded runs, the curves and the layout picture, and the scripts of the results and CPU tables |
 
 ## Tests
 
-`make test` runs pytest on the sizing code, the model, the wakeup post script, the finger merge, the flow script's reading of its figures and the datasheet's table, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Four planted faults are patches that `signoff` applies to a copy, and each must turn a passing row into a miss:
+`make test` runs pytest on the sizing code, the model, the wakeup post script, the finger merge, the flow script's reading of its figures, the datasheet's table and the CPU table, builds the sequencer and the core's layout from source, and runs `signoff run` whole on each configuration in `signoff/`. Four planted faults are patches that `signoff` applies to a copy, and each must turn a passing row into a miss:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -190,7 +219,7 @@ make test
 | `tests/faults/switch_gate_bar_short.patch` | the switch's gate bar drawn one finger short | `lvs` |
 | `tests/faults/sequencer_drain_direction.patch` | the sequencer's register drained from the receiver end | `sequencer_bench` |
 
-`make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make model-sweep` writes the datasheet's curves; all are recorded in `doc/recorded_runs.rst`, and none is part of CI.
+`make records` runs the recorded runs that no row uses (the carrier lost and restored in a packet, and the driver supply split by stage), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make model-sweep` writes the datasheet's curves; all are recorded in `doc/recorded_runs.rst`, and none is part of CI. `make ci-cpu` runs `.ci/run` with pidstat beside it and prints its CPU by bench; it needs pidstat from Debian's sysstat, which CI does not install.
 
 ## Sequencer verification
 
