@@ -647,8 +647,8 @@ is a few percent of the CPU, under the machine's own spread from run to run.
 CI stayed over its 30-minute aim, listed as ``ci_time`` in
 ``signoff/pending``. The fresh-clone run after that, on the same circuits and
 benches on another 8-core machine with nothing else running, took 25.9
-minutes (195.6 minutes of CPU) with the same figures, so ``ci_time`` was
-removed. A full machine makes every run slower than alone (a whole-chain run
+minutes (195.6 minutes of CPU) with the same figures, and the one after it
+22.8 minutes (172.2), so ``ci_time`` was removed. A full machine makes every run slower than alone (a whole-chain run
 took up to twice its own CPU time with eight copies side by side), so the
 CPU minutes of CI move with the machine as much as with the benches; the
 README gives them bench by bench.

@@ -285,9 +285,9 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 25.9 minutes in the last fresh-clone run (195.6 minutes of CPU, 8
-       cores), under the 30-minute aim; the README gives the CPU of each
-       bench
+     - 22.8 and 25.9 minutes in the last two fresh-clone runs (172.2 and
+       195.6 minutes of CPU, 8 cores), under the 30-minute aim; the README
+       gives the CPU of each bench
 
 On-time budget
 --------------

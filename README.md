@@ -92,38 +92,46 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-The last fresh-clone run of `.ci/run` (empty HOME) was made on an 8-core AMD EPYC virtual machine with 24 GB and nothing else running, on the circuits and benches committed now (commit fb782ee; the commits after it change documents, tests and make targets only). It was green with both configurations in `SIGNOFF PASS` and took 25.9 minutes, with 195.6 minutes of CPU. It gave every figure of the runs before it to the digits printed here: the datasheet's results table made from it is the committed file, unchanged. The same circuits and benches took 31.6 minutes (232 minutes of CPU) in the fresh-clone run before it, made in an earlier session on another machine of the same size, and 22.2 minutes in the project's own CI.
+The last fresh-clone run of `.ci/run` (empty HOME), made with `make ci-cpu` on an 8-core AMD EPYC virtual machine with 24 GB and nothing else running, on the circuits and benches committed now (commit c4f9477; the commits after it change documents only), was green with both configurations in `SIGNOFF PASS` and took 22.8 minutes, with 172.2 minutes of CPU. The run before it on the same machine, on the same circuits and benches (commit fb782ee), took 25.9 minutes and 195.6 minutes of CPU, so the machine itself moves by about a tenth from run to run. Both gave every figure of the runs before them to the digits printed here: the datasheet's results table made from each is the committed file, unchanged. The same circuits and benches took 31.6 minutes (232 minutes of CPU) in a fresh-clone run made in an earlier session on another 8-core machine, and 22.2 minutes in the project's own CI.
 
-CPU by bench in that run, from pidstat beside it (`make ci-cpu`, which runs `.ci/run` under pidstat and prints this table with `doc/cpu_table.py`):
+CPU by bench in the last run, as `make ci-cpu` printed it (pidstat beside `.ci/run`, tallied by `doc/cpu_table.py`):
 
 | bench or step | runs | CPU minutes | share |
 |---|---|---|---|
-| on_time_loop | 5 | 26.0 | 13 % |
-| wakeup | 5 | 16.2 | 8 % |
-| on_time_mismatch | 30 | 15.9 | 8 % |
-| vdd_loss | 5 | 15.3 | 8 % |
-| wakeup_peak | 5 | 14.3 | 7 % |
-| reset_in_packet | 5 | 14.0 | 7 % |
-| pa | 10 | 13.0 | 7 % |
-| carrier_loss | 5 | 9.5 | 5 % |
-| powerdown | 5 | 9.4 | 5 % |
-| receiver_start | 5 | 8.7 | 5 % |
-| model (5 corners) | | 8.6 | 4 % |
-| sequencer_timing | 5 | 7.4 | 4 % |
-| fault clamp_bleed_to_vdrv (powerdown) | 5 | 6.9 | 4 % |
-| receiver_duty | 30 | 6.7 | 3 % |
-| vdd_absent | 5 | 6.6 | 3 % |
-| level_shifter | 5 | 4.8 | 2 % |
-| band | 1 | 3.1 | 2 % |
-| fault shunt_mim_density (core) | 5 | 1.8 | 1 % |
+| on_time_loop | 5 | 22.8 | 13 % |
+| vdd_loss | 5 | 14.3 | 8 % |
+| wakeup | 5 | 13.9 | 8 % |
+| wakeup_peak | 5 | 13.6 | 8 % |
+| reset_in_packet | 5 | 13.4 | 8 % |
+| on_time_mismatch | 30 | 12.9 | 8 % |
+| pa | 10 | 11.6 | 7 % |
+| powerdown | 5 | 8.1 | 5 % |
+| carrier_loss | 5 | 7.9 | 5 % |
+| model |  | 7.6 | 5 % |
+| receiver_start | 5 | 6.8 | 4 % |
+| receiver_duty | 30 | 6.1 | 4 % |
+| sequencer_timing | 5 | 5.9 | 3 % |
+| fault clamp_bleed_to_vdrv | 5 | 5.9 | 3 % |
+| vdd_absent | 5 | 5.1 | 3 % |
+| level_shifter | 5 | 3.7 | 2 % |
+| band | 1 | 2.9 | 2 % |
+| fault shunt_mim_density | 5 | 1.9 | 1 % |
+| sequencer flow (OpenROAD, Yosys, KLayout) |  | 1.8 | 1 % |
 | core | 5 | 1.8 | 1 % |
-| sequencer flow (OpenROAD, Yosys, KLayout) | | 1.8 | 1 % |
-| signoff itself, set-up, build, pytest, DRC, LVS, extraction and the rest | | 1.5 | 1 % |
-| all | | 193.2 | |
+| signoff itself |  | 0.5 | 0 % |
+| set-up, build and pytest |  | 0.5 | 0 % |
+| core DRC, LVS and extraction |  | 0.4 | 0 % |
+| fault switch_gate_bar_short |  | 0.1 | 0 % |
+| other |  | 0.1 | 0 % |
+| receiver_loop | 5 | 0.1 | 0 % |
+| fault sequencer_drain_direction |  | 0.0 | 0 % |
+| sequencer_bench | 1 | 0.0 | 0 % |
+| sequencer bench and reset test (Icarus) |  | 0.0 | 0 % |
+| all | | 169.6 | |
 
-The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 193.2 of the 195.6 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work about one and a half times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
+The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 169.6 of the 172.2 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work one and a half to two times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
 
-Three changes cut the CPU by a fifth before that run. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. The reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `on_time_loop` on the driver, clamp and core alone, fed from a vdrv-level pulse, runs two and a half times faster but gives 60.9 degrees of phase margin at ss_hot against the whole chain's 66.9, so it keeps the whole chain. `doc/recorded_runs.rst` gives each before and after.
+Three changes cut the CPU by a fifth before these runs. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. The reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `on_time_loop` on the driver, clamp and core alone, fed from a vdrv-level pulse, runs two and a half times faster but gives 60.9 degrees of phase margin at ss_hot against the whole chain's 66.9, so it keeps the whole chain. `doc/recorded_runs.rst` gives each before and after.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
@@ -154,7 +162,7 @@ From the `model` bench in the fresh-clone CI run above (model against extracted 
 | drain efficiency, model / transistors (%) | 62.4 / 61.8 | 54.3 / 53.6 | 60.9 / 60.5 | 61.8 / 61.0 | 67.6 / 67.0 |
 | `backoff_efficiency` (stretch, at least 30 %) | 63.0 | 55.4 | 61.3 | 62.9 | 68.1 |
 | drain supply at back-off (V) | 0.54 | 0.46 | 0.48 | 0.59 | 0.61 |
-| CPU: block runs / model / whole chain (s) | 18.0 / 5.0 / 83.1 | 18.9 / 6.3 / 71.5 | 16.5 / 4.4 / 80.3 | 12.0 / 5.6 / 73.7 | 18.7 / 6.5 / 98.6 |
+| CPU: block runs / model / whole chain (s) | 13.8 / 6.1 / 73.1 | 13.9 / 5.9 / 64.8 | 13.8 / 4.5 / 69.5 | 12.1 / 6.4 / 68.4 | 17.8 / 5.8 / 89.9 |
 
 The CPU times are from that run, with ten jobs on eight cores; `make model-sweep`, which runs the corners one at a time, took 14 to 23 s of block runs and 62 to 106 s of whole chain a corner in its last run, and 7 to 9 s and 42 to 57 s in an earlier one: the machine's speed moves that much. Back-off efficiency stays near the full-power figure because the network is linear and the switch works deep in triode, so the waveforms scale nearly with the supply, save the drain junction's capacitance, which grows as the swing falls.
 
