@@ -648,23 +648,24 @@ CI stayed over its 30-minute aim, listed as ``ci_time`` in
 ``signoff/pending``. The fresh-clone run after that, on the same circuits and
 benches on another 8-core machine with nothing else running, took 25.9
 minutes (195.6 minutes of CPU) with the same figures, and the one after it
-22.8 minutes (172.2), so ``ci_time`` was removed. A full machine makes every run slower than alone (a whole-chain run
-took up to twice its own CPU time with eight copies side by side), so the
-CPU minutes of CI move with the machine as much as with the benches; the
-README gives them bench by bench.
+22.8 minutes (172.2), so ``ci_time`` was removed. A full machine makes every
+run slower than alone (a whole-chain run took up to twice its own CPU time
+with eight copies side by side), so the CPU minutes of CI move with the
+machine as much as with the benches; the README gives them bench by bench.
 
 Loop's phase margin moved with the carrier's shape at ss_hot
 -------------------------------------------------------------
 
 To take CPU out of CI, the loop's phase margin was tried on the driver, clamp
-and core alone, fed from a vdrv-level pulse, which runs two and a half times
-faster than the whole chain. At ss_hot it gave 60.9 degrees against the
-whole chain's 66.9, and a pulse high for 54.7 % of the period, as the
-chain's carrier is at half of vdrv there, gave 51.2 degrees
-(``doc/recorded_runs.rst``). The loop's balance, and with it the gain of the
-timer's current source, depends on the carrier's high and low phases as the
-timer sees them, so the margin at ss_hot rests on the edges and duty that the
-receiver and level shifter deliver. ``on_time_loop`` keeps the whole chain.
+and core alone, fed from a vdrv-level pulse, which runs more than twice as
+fast as the whole chain. At ss_hot it gave 60.9 degrees against the whole
+chain's 66.9, and a pulse high for 54.7 % of the period, as the chain's
+carrier is at half of vdrv there, gave 51.2 degrees
+(``doc/recorded_runs.rst``). The loop's balance (its control settles at
+0.99 V in the chain and 0.89 V from the 50 % pulse) and with it the loop's
+gain depend on the carrier's shape at the driver's input, so the margin at
+ss_hot rests on the edges and duty that the receiver and level shifter
+deliver. ``on_time_loop`` keeps the whole chain.
 No run yet covers the margin with the receiver's duty moved by mismatch at
 ss_hot, so the work that removes the loop's error at ss_hot must show the
 margin over the carrier shapes that the receiver and shifter can give.

@@ -616,11 +616,12 @@ largest share of CI's CPU (the README's table). A scratch copy of it fed the
 driver, clamp and core on the board from a vdrv-level pulse through 300 ohm
 with 150 ps edges (the set-up of ``limit_time``), in place of the receiver and
 level shifter, with the same reference step, record and transforms
-(``signoff sim`` of the copy at each corner). At tt it took 64 s of CPU
-against 160 s for the committed deck run alone: both need about 17,000 Newton
-iterations over their first 40 ns, but the receiver and shifter triple the
-device-load time of each (``rusage all``: 17.3 s against 5.8 s). Its phase
-margin is not the same figure, so the bench keeps the whole chain:
+(``signoff sim`` of the copy at each corner). At tt it took 73 s of CPU
+against 160 s for the committed deck, the two run side by side (64 s alone).
+Over their first 40 ns both need about 17,000 Newton iterations, but the
+receiver and shifter triple the device-load time (``rusage all``: 17.3 s
+against 5.8 s). Its phase margin is not the same figure, so the bench keeps
+the whole chain:
 
 .. list-table::
    :header-rows: 1

@@ -131,7 +131,7 @@ CPU by bench in the last run, as `make ci-cpu` printed it (pidstat beside `.ci/r
 
 The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 169.6 of the 172.2 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work one and a half to two times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
 
-Three changes cut the CPU by a fifth before these runs. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. The reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `on_time_loop` on the driver, clamp and core alone, fed from a vdrv-level pulse, runs two and a half times faster but gives 60.9 degrees of phase margin at ss_hot against the whole chain's 66.9, so it keeps the whole chain. `doc/recorded_runs.rst` gives each before and after.
+Three changes cut the CPU by a fifth before these runs. The whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol: an accounting run showed three quarters of the time in device loads at 3.6 Newton iterations a time point, and reltol 2e-3 takes a third of the iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV, and the power-down current by 0.4 %. `core` runs under a 20 ps step limit instead of its 4 ps print step, now that it takes the on-time from crossings. `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave instead of four and then one. The reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge, which takes 31.25 ns of idle chain off each of their runs. Tried and undone: device bypass (figures moved by 0.02 dB with no clear gain), reltol 2e-3 in `on_time_loop` (its phase margin moved by 1 to 2 degrees), a 100 ps step limit in `vdd_absent` (no gain) and a 1 ns step limit in `powerdown` (its current moved by 1.7 % for a tenth of the time). `on_time_loop` on the driver, clamp and core alone, fed from a vdrv-level pulse, runs more than twice as fast but gives 60.9 degrees of phase margin at ss_hot against the whole chain's 66.9, so it keeps the whole chain. `doc/recorded_runs.rst` gives each before and after.
 
 `.ci/run` installs what it uses (make, patch, gawk, python3-venv from apt where missing; NumPy, SciPy, matplotlib, pytest and gdstk into `build/venv`), checks that ngspice, Icarus, Yosys, OpenROAD with its flow, signoff and the PDK are there, needs nothing in HOME, and exits non-zero if a check fails or cannot run.
 
