@@ -80,7 +80,7 @@ Vdrv vdrv 0 {driver_supply}
 Vgate gate 0 0
 Vdrain drain 0 0
 Vin in 0 0
-Xcore in gate drain vdrv 0 inswing_core
+Xcore in in gate drain vdrv 0 inswing_core
 
 .control
 set num_threads=1
@@ -100,7 +100,7 @@ Vdrv vdrv 0 {driver_supply}
 Vgate gate 0 0
 Vin in 0 {driver_supply}
 Vdrain drain 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {ramp_top})
-Xcore in gate drain vdrv 0 inswing_core
+Xcore in in gate drain vdrv 0 inswing_core
 
 .control
 set num_threads=1
@@ -132,9 +132,9 @@ Vcarrier carrier_source vss pulse(0 {driver_supply} 0.2n {edge} {edge} {high} {p
 Rcarrier carrier_source carrier {source_resistance}
 
 * driver, clamp and core as in inswing_analog, with its vdrv decoupling
-Xdriver carrier driver_on hold gate driven vdrv vss inswing_driver
+Xdriver carrier driver_on hold gate drive_p drive_n vdrv vss inswing_driver
 Xclamp clamp_off gate hold vdrv vss inswing_clamp
-Xcore driven gate drain vdrv vss inswing_core
+Xcore drive_p drive_n gate drain vdrv vss inswing_core
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 Vcontrol xdriver.control vss pwl({control})
