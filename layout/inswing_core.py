@@ -30,6 +30,14 @@ TAP = 0.6
 IMPLANT = 0.125
 HVNTM = 0.185
 NWELL = 0.33
+STRAP = 0.6           # met1 and met2 on each source and drain strip of the switch
+STAGE_STRAP = 0.3     # met1 on the last stage's drain strips, narrow against the gate's wiring
+TRUNK = 3.2           # met4 gate trunk
+SPINE = 2.5           # met4 gathering the last stage's drain fingers
+
+# last stage, as in circuits/inswing_core.spice
+P_FINGERS, P_WIDTH = 50, 11.0
+N_FINGERS, N_WIDTH = 16, 11.5
 
 
 def snap(value):
@@ -62,9 +70,11 @@ def pin(cell, layer, name, x0, y0, x1, y1):
                          layer=PINS[layer][0], texttype=PINS[layer][1]))
 
 
-def fingers(cell, x0, y0, width, count, polarity, bar_edge, source_span):
+def fingers(cell, x0, y0, width, count, polarity, bar_edge, source_span, spine=None,
+            strap=STRAP, drain_strap=STRAP):
     """Gates on one diffusion. Even strips are sources, strapped on met2 over
-    source_span, and odd strips are drains, left as met2 islands for a met3 plane.
+    source_span. Odd strips are drains, left as met2 islands for a met3 plane, or,
+    given a spine (its lower and upper edge), stacked up to met4 only where it crosses.
     """
     y1 = y0 + width
     x1 = x0 + count * PITCH + STRIP
@@ -84,27 +94,49 @@ def fingers(cell, x0, y0, width, count, polarity, bar_edge, source_span):
     # source and drain strips
     for strip in range(count + 1):
         centre = x0 + strip * PITCH + STRIP / 2
+        half = (strap if strip % 2 == 0 else drain_strap) / 2
         cuts(cell, "licon", centre - 0.085, y0 + 0.12, centre + 0.085, y1 - 0.12)
         rect(cell, "li", centre - 0.165, y0 + 0.04, centre + 0.165, y1 - 0.04)
         cuts(cell, "mcon", centre - 0.085, y0 + 0.12, centre + 0.085, y1 - 0.12)
-        rect(cell, "met1", centre - 0.22, y0 + 0.05, centre + 0.22, y1 - 0.05)
-        cuts(cell, "via1", centre - 0.075, y0 + 0.45, centre + 0.075, y1 - 0.45)
+        rect(cell, "met1", centre - half, y0 + 0.05, centre + half, y1 - 0.05)
         if strip % 2 == 0:
-            rect(cell, "met2", centre - 0.22, min(source_span), centre + 0.22, max(source_span))
-        else:
-            rect(cell, "met2", centre - 0.22, y0 + 0.3, centre + 0.22, y1 - 0.3)
+            cuts(cell, "via1", centre - 0.075, y0 + 0.45, centre + 0.075, y1 - 0.45)
+            rect(cell, "met2", centre - half, min(source_span), centre + half, max(source_span))
+            # The whole strip's current leaves on met2 past the diffusion, so the strap
+            # widens there as far as the drain strips allow, with met1 run on to meet it.
+            # The end strips join the side buses, which are wide metal, hence the 0.28 um.
+            if max(source_span) > y1:
+                rect(cell, "met1", centre - half, y1 - 0.05, centre + half, y1 + 0.1)
+                rect(cell, "met2", centre - 0.7, y1 - 0.02, centre + 0.7, max(source_span))
+            if min(source_span) < y0:
+                rect(cell, "met1", centre - half, y0 - 0.1, centre + half, y0 + 0.05)
+                rect(cell, "met2", centre - 0.7, min(source_span), centre + 0.7, y0 + 0.02)
+        elif spine is None:
+            cuts(cell, "via1", centre - 0.075, y0 + 0.45, centre + 0.075, y1 - 0.45)
+            rect(cell, "met2", centre - half, y0 + 0.3, centre + half, y1 - 0.3)
             cuts(cell, "via2", centre - 0.1, y0 + 0.45, centre + 0.1, y1 - 0.45)
+        else:
+            low, high = spine
+            cuts(cell, "via1", centre - 0.075, low + 0.1, centre + 0.075, high - 0.1)
+            rect(cell, "met2", centre - 0.22, low, centre + 0.22, high)
+            cuts(cell, "via2", centre - 0.1, low + 0.1, centre + 0.1, high - 0.1)
+            rect(cell, "met3", centre - 0.25, low, centre + 0.25, high)
+            cuts(cell, "via3", centre - 0.1, low + 0.1, centre + 0.1, high - 0.1)
     return x1, y1
 
 
-def gate_bar(cell, x0, y0, x1, y1):
-    """Poly bar contacted along its length up to a met1 bus of the same size."""
+def gate_bar(cell, x0, y0, x1, y1, met2=False):
+    """Poly bar contacted along its length up to a met1 bus of the same size,
+    and on to met2 where the bar carries the switch's gate current."""
     rect(cell, "poly", x0, y0, x1, y1)
     cuts(cell, "licon", x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15)
     rect(cell, "npc", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
     rect(cell, "li", x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
     cuts(cell, "mcon", x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15)
     rect(cell, "met1", x0, y0, x1, y1)
+    if met2:
+        cuts(cell, "via1", x0 + 0.15, y0 + 0.15, x1 - 0.15, y1 - 0.15)
+        rect(cell, "met2", x0, y0, x1, y1)
 
 
 def tap(cell, polarity, x0, y0, x1, y1, via=True):
@@ -117,6 +149,18 @@ def tap(cell, polarity, x0, y0, x1, y1, via=True):
     rect(cell, "met1", x0, y0, x1, y1)
     if via:
         cuts(cell, "via1", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def box(x0, y0, x1, y1):
+    return gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
+
+
+def plane(cell, layer, outline, holes):
+    """A metal plane with rectangular holes cut out of it."""
+    layer_number, datatype = LAYERS[layer]
+    for polygon in gdstk.boolean(box(*outline), [box(*hole) for hole in holes], "not",
+                                 layer=layer_number, datatype=datatype):
+        cell.add(polygon)
 
 
 def build():
@@ -135,7 +179,7 @@ def build():
             (channel, top_tap - 0.18))
     fingers(cell, 0, -channel - switch_width, switch_width, switch_fingers, "n", -1.0,
             (-channel, bottom_tap + 0.18))
-    gate_bar(cell, STRIP, -1.0, switch_fingers * PITCH, 1.0)
+    gate_bar(cell, STRIP, -1.0, switch_fingers * PITCH, 1.0, met2=True)
 
     # substrate ring around both rows, wide on the side of the last stage
     middle_tap = top_tap + 2.42
@@ -144,94 +188,127 @@ def build():
     tap(cell, "p", -TAP_GAP - TAP, bottom_tap, -TAP_GAP, top_tap)
     tap(cell, "p", row_right + TAP_GAP, bottom_tap, row_right + TAP_GAP + TAP, top_tap)
 
-    # vss on met2: ring, and the channel bus split for the gate feed
+    # vss buses on met2 above and below the rows, joined at both sides
     vss_top = middle_tap + 0.18
     vss_bottom = bottom_tap - 3.12
     rect(cell, "met2", bus_left, top_tap - 0.18, bus_right, vss_top)
     rect(cell, "met2", bus_left, vss_bottom, bus_right, bottom_tap + 0.18)
-    # The side buses stay 0.3 um off the end strips, because met2 wider than
+    # The side buses stay 0.35 um off the end strips, because met2 wider than
     # 3 um needs 0.28 um to any met2 that it does not touch.
-    rect(cell, "met2", bus_right - 3.7, vss_bottom, bus_right, vss_top)
-    rect(cell, "met2", bus_left, -channel, middle - 1.5, channel)
-    rect(cell, "met2", middle + 1.5, -channel, bus_right, channel)
-    pin(cell, "met2", "vss", bus_left, vss_bottom, -0.3, vss_top)
+    rect(cell, "met2", row_right + 0.4, vss_bottom, bus_right, vss_top)
+    rect(cell, "met2", bus_left, vss_bottom, -0.4, vss_top)
 
-    # drain planes on met3, joined on the right
-    # Each plane is 9.4 um of met3, good for 140 mA rms at the kit's 14.9 mA/um,
-    # which is about twice its row's share of the 150 mA switch peak.
-    drain_bar = (row_right + 0.5, row_right + 5.5)
-    plane = switch_width - 0.6
-    rect(cell, "met3", 0.03, channel + 0.3, drain_bar[1], channel + 0.3 + plane)
-    rect(cell, "met3", 0.03, -channel - 0.3 - plane, drain_bar[1], -channel - 0.3)
-    rect(cell, "met3", drain_bar[0], -channel - 0.3 - plane, drain_bar[1], channel + 0.3 + plane)
-    cuts(cell, "via3", drain_bar[0] + 0.1, -channel - plane, drain_bar[1] - 0.1, channel + plane)
+    # drain: a met3 plane over each row, bridged across the channel only near the bar on the
+    # right, where the rows' current has gathered, to keep the plane off the gate bus elsewhere
+    drain_bar = (row_right + 0.5, row_right + 7.5)
+    drain_top = top_tap - 0.68
+    bridge = row_right - 6.0
+    trunk = (middle - TRUNK / 2, middle + TRUNK / 2)
+    foot = (middle - 4.25, middle + 4.25)
+    rect(cell, "met3", 0.03, channel + 0.3, drain_bar[1], drain_top)
+    rect(cell, "met3", 0.03, -drain_top, drain_bar[1], -channel - 0.3)
+    rect(cell, "met3", bridge, -channel - 0.3, drain_bar[1], channel + 0.3)
+    cuts(cell, "via3", drain_bar[0] + 0.1, -drain_top + 0.2, drain_bar[1] - 0.1, drain_top - 0.2)
 
-    # gate feed from the centre of the bar: met1 up to a met4 trunk
-    trunk = (middle - 1.0, middle + 1.0)
-    rect(cell, "met2", trunk[0], -1.2, trunk[1], 1.2)
-    rect(cell, "met3", trunk[0], -1.2, trunk[1], 1.2)
-    cuts(cell, "via1", trunk[0] + 0.15, -0.85, trunk[1] - 0.15, 0.85)
-    cuts(cell, "via2", trunk[0] + 0.1, -1.1, trunk[1] - 0.1, 1.1)
-    cuts(cell, "via3", trunk[0] + 0.1, -1.1, trunk[1] - 0.1, 1.1)
+    # gate feed: a met3 and met4 foot on the bar's met2, and a met4 trunk up to the last stage
+    rect(cell, "met3", foot[0], -1.2, foot[1], 1.2)
+    rect(cell, "met4", foot[0], -1.2, foot[1], 1.2)
+    cuts(cell, "via2", foot[0] + 0.1, -0.9, foot[1] - 0.1, 0.9)
+    cuts(cell, "via3", foot[0] + 0.1, -1.1, foot[1] - 0.1, 1.1)
 
-    # last stage nfet: 16 fingers of 11.5 um, centred on the trunk
+    # vss up to a met4 plane over the switch: met3 on the buses, via2 and via3 along them
     stage_n = middle_tap + TAP_GAP
-    stage_left = 17.0
-    in_bar = stage_n + 11.5 + 0.5
-    _, stage_n_top = fingers(cell, stage_left, stage_n, 11.5, 16, "n", in_bar,
-                             (vss_top - 0.2, stage_n + 11.5))
-    nfet_right = stage_left + 16 * PITCH + STRIP
+    pad_bottom = drain_top + 0.5
+    rect(cell, "met3", bus_left, pad_bottom, bus_right, vss_top)
+    cuts(cell, "via2", bus_left + 0.1, pad_bottom + 0.1, bus_right - 0.1, vss_top - 0.1)
+    plane_box = (bus_left, vss_bottom + 0.1, drain_bar[0] - 0.5, vss_top)
+    keep_out = [(trunk[0] - 0.5, -1.7, trunk[1] + 0.5, vss_top + 1.0),
+                (foot[0] - 0.5, -1.7, foot[1] + 0.5, 1.7)]
+    plane(cell, "met4", plane_box, keep_out)
+    for x0, x1 in ((bus_left, keep_out[0][0]), (keep_out[0][2], plane_box[2])):
+        cuts(cell, "via3", x0 + 0.15, pad_bottom + 0.15, x1 - 0.15, vss_top - 0.15)
+    pin(cell, "met4", "vss", bus_left, vss_bottom + 0.1, plane_box[2], -1.7)
+
+    # last stage nfet, centred on the trunk
+    stage_left = middle - (N_FINGERS * PITCH + STRIP) / 2
+    nfet_right = stage_left + N_FINGERS * PITCH + STRIP
+    in_n_bar = stage_n + N_WIDTH + 0.5
+    _, stage_n_top = fingers(cell, stage_left, stage_n, N_WIDTH, N_FINGERS, "n", in_n_bar,
+                             (vss_top - 0.2, stage_n + N_WIDTH),
+                             spine=(stage_n + N_WIDTH / 2 - SPINE / 2, stage_n + N_WIDTH / 2 + SPINE / 2),
+                             strap=STRAP, drain_strap=STAGE_STRAP)
     tap(cell, "p", stage_left - TAP_GAP - TAP, middle_tap, stage_left - TAP_GAP,
         stage_n_top, via=False)
     tap(cell, "p", nfet_right + TAP_GAP, middle_tap, nfet_right + TAP_GAP + TAP,
         stage_n_top, via=False)
 
-    # input bar shared by both devices of the last stage
-    stage_p = in_bar + 1.0 + 0.5
-    gate_bar(cell, STRIP, in_bar, row_right - STRIP, in_bar + 1.0)
-    pin(cell, "met1", "in", bus_left, in_bar, STRIP, in_bar + 1.0)
+    # split inputs: the nfet's bar, and above it the pfet's, each with its pin on the left
+    in_p_bar = in_n_bar + 1.5
+    gate_bar(cell, stage_left + STRIP, in_n_bar, nfet_right - STRIP, in_n_bar + 1.0)
+    pin(cell, "met1", "in_n", bus_left, in_n_bar, stage_left + STRIP, in_n_bar + 1.0)
+    p_left = middle - (P_FINGERS * PITCH + STRIP) / 2
+    p_right = p_left + P_FINGERS * PITCH + STRIP
+    gate_bar(cell, p_left + STRIP, in_p_bar, p_right - STRIP, in_p_bar + 1.0)
+    pin(cell, "met1", "in_p", bus_left, in_p_bar, p_left + STRIP, in_p_bar + 1.0)
 
-    # last stage pfet: 50 fingers of 11 um in an n-well tapped to vdrv
-    vdrv_bottom = stage_p + 11.0 + 0.2
-    _, stage_p_top = fingers(cell, 0, stage_p, 11.0, 50, "p", in_bar + 1.0,
-                             (stage_p, vdrv_bottom))
+    # last stage pfet in an n-well tapped to vdrv
+    stage_p = in_p_bar + 1.0 + 0.5
+    vdrv_bottom = stage_p + P_WIDTH + 0.2
+    vdrv_top = vdrv_bottom + 4.0
+    _, stage_p_top = fingers(cell, p_left, stage_p, P_WIDTH, P_FINGERS, "p", in_p_bar + 1.0,
+                             (stage_p, vdrv_bottom),
+                             spine=(stage_p + P_WIDTH / 2 - SPINE / 2, stage_p + P_WIDTH / 2 + SPINE / 2),
+                             strap=STRAP, drain_strap=STAGE_STRAP)
     ntap_top = stage_p_top + TAP_GAP + TAP
-    tap(cell, "n", -TAP_GAP - TAP, stage_p_top + TAP_GAP, row_right + TAP_GAP + TAP, ntap_top)
-    tap(cell, "n", -TAP_GAP - TAP, stage_p, -TAP_GAP, stage_p_top + TAP_GAP, via=False)
-    tap(cell, "n", row_right + TAP_GAP, stage_p, row_right + TAP_GAP + TAP, stage_p_top + TAP_GAP,
+    tap(cell, "n", p_left - TAP_GAP - TAP, stage_p_top + TAP_GAP, p_right + TAP_GAP + TAP,
+        ntap_top)
+    tap(cell, "n", p_left - TAP_GAP - TAP, stage_p, p_left - TAP_GAP, stage_p_top + TAP_GAP,
         via=False)
-    rect(cell, "nwell", -TAP_GAP - TAP - NWELL, in_bar + 0.52, row_right + TAP_GAP + TAP + NWELL,
-         ntap_top + NWELL)
-    pin(cell, "met2", "vdrv", -TAP_GAP - TAP - NWELL, vdrv_bottom,
-        row_right + TAP_GAP + TAP + NWELL, vdrv_bottom + 3.12)
+    tap(cell, "n", p_right + TAP_GAP, stage_p, p_right + TAP_GAP + TAP, stage_p_top + TAP_GAP,
+        via=False)
+    rect(cell, "nwell", p_left - TAP_GAP - TAP - NWELL, in_p_bar + 0.52,
+         p_right + TAP_GAP + TAP + NWELL, ntap_top + NWELL)
 
-    # last stage output on met3, down the trunk to the switch gate
-    rect(cell, "met3", 0.03, stage_p + 0.3, row_right - 0.03, stage_p_top - 0.3)
-    rect(cell, "met3", stage_left + 0.03, stage_n + 0.3, nfet_right - 0.03, stage_p + 0.3)
-    cuts(cell, "via3", trunk[0] + 0.1, stage_n + 0.4, trunk[1] - 0.1, stage_p_top - 0.4)
-    pin(cell, "met4", "gate", trunk[0], -1.2, trunk[1], stage_p_top - 0.3)
+    # vdrv on met2 and met3 along the top
+    vdrv_span = (p_left - TAP_GAP - TAP - NWELL, p_right + TAP_GAP + TAP + NWELL)
+    rect(cell, "met2", vdrv_span[0], vdrv_bottom, vdrv_span[1], vdrv_top)
+    cuts(cell, "via2", vdrv_span[0] + 0.1, vdrv_bottom + 0.1, vdrv_span[1] - 0.1, vdrv_top - 0.1)
+    pin(cell, "met3", "vdrv", vdrv_span[0], vdrv_bottom, vdrv_span[1], vdrv_top)
+
+    # Last stage output: each drain strip is stacked up to a met4 spine across its device only
+    # where the spine crosses it, and the spines join the trunk. A met3 plane over the devices,
+    # or drain strips on met2 and met3 along their length, doubled the gate's wiring to vdrv and vss.
+    for left, right, bottom, height in ((p_left, p_right, stage_p, P_WIDTH),
+                                        (stage_left, nfet_right, stage_n, N_WIDTH)):
+        spine = bottom + height / 2
+        rect(cell, "met4", left + 0.25, spine - SPINE / 2, right - 0.25, spine + SPINE / 2)
+    rect(cell, "met4", trunk[0], -1.2, trunk[1], stage_p + P_WIDTH / 2)
+    pin(cell, "met4", "gate", trunk[0], -1.2, trunk[1], stage_p + P_WIDTH / 2 + SPINE / 2)
 
     # shunt below the switch: vss bottom plate on met3, drain top plate on met4
     side = 50.4
     cap_left = middle - side / 2
+    cap_right = cap_left + side
     cap_top = vss_bottom - 0.2
+    cap_bottom = cap_top - side
     plate_top = bottom_tap - 0.62
-    rect(cell, "met3", cap_left - 0.14, cap_top - side - 0.14, cap_left + side + 0.14, plate_top)
-    cuts(cell, "via2", cap_left + 0.05, vss_bottom + 0.2, cap_left + side - 0.05, plate_top - 0.2)
-    rect(cell, "capm", cap_left, cap_top - side, cap_left + side, cap_top)
-    cuts(cell, "via3", cap_left + 0.3, cap_top - side + 0.3, cap_left + side - 0.3, cap_top - 0.3,
-         pitch=1.0)
-    drain = gdstk.Polygon([
-        (cap_left + 0.15, cap_top - side + 0.15), (drain_bar[1], cap_top - side + 0.15),
-        (drain_bar[1], channel + 0.3 + plane), (drain_bar[0], channel + 0.3 + plane),
-        (drain_bar[0], cap_top - 0.15), (cap_left + 0.15, cap_top - 0.15),
-    ], *LAYERS["met4"])
-    cell.add(drain)
-    pin(cell, "met4", "drain", drain_bar[0], -channel, drain_bar[1], channel)
+    rect(cell, "met3", cap_left - 0.14, cap_bottom - 0.14, cap_right + 0.14, plate_top)
+    rect(cell, "met3", bus_left, vss_bottom, bus_right, plate_top)
+    cuts(cell, "via2", bus_left + 0.1, vss_bottom + 0.2, bus_right - 0.1, plate_top - 0.2)
+    cuts(cell, "via3", bus_left + 0.15, vss_bottom + 0.25, plane_box[2] - 0.15, plate_top - 0.2)
+    rect(cell, "capm", cap_left, cap_bottom, cap_right, cap_top)
+    cuts(cell, "via3", cap_left + 0.3, cap_bottom + 0.3, cap_right - 0.3, cap_top - 0.3, pitch=1.0)
+    # the top plate follows the capacitor's own extent, and joins the drain bar beside it
+    rect(cell, "met4", cap_left + 0.15, cap_bottom + 0.15, max(cap_right - 0.15, drain_bar[1]),
+         cap_top - 0.15)
+    rect(cell, "met4", drain_bar[0], cap_top - 0.15, drain_bar[1], drain_top)
+    rect(cell, "met3", drain_bar[0], -drain_top, drain_bar[1], drain_top)
+    pin(cell, "met4", "drain", drain_bar[0], -drain_top, drain_bar[1], drain_top)
 
     # thick-oxide marker over everything
-    box = cell.bounding_box()
-    rect(cell, "hvi", box[0][0] - 1.0, box[0][1] - 1.0, box[1][0] + 1.0, box[1][1] + 1.0)
+    outline = cell.bounding_box()
+    rect(cell, "hvi", outline[0][0] - 1.0, outline[0][1] - 1.0, outline[1][0] + 1.0,
+         outline[1][1] + 1.0)
     return cell
 
 
