@@ -6,8 +6,7 @@ inswing core: last stage, switch and shunt alone into the board network at 915 M
 .param period={1/freq}
 .param turn_on=1.0
 .param edge=100p
-.param dead=40p
-.param high_width=180p
+.param high_width=272p
 .csparam freq={freq}
 .csparam turn_on={turn_on}
 .csparam driver_supply={vdrv}
@@ -19,22 +18,18 @@ Vvdrv vdrv_board 0 {vdrv}
 Vvdrain vdrain_board 0 {vdrain}
 Rrf rf_board 0 50
 
-* driver's two output stages, copied with their wire loads
-* They are fed by ideal vdrv-level pulses with the driver's skew, so last_n rises dead before
-* last_p and falls dead after it. high_width sets the switch on-time near 40 % at tt.
-Vlast_n last_n vss pulse(0 {vdrv} 0.2n {edge} {edge} {high_width+2*dead} {period})
-Vlast_p last_p vss pulse(0 {vdrv} {0.2n+dead} {edge} {edge} {high_width} {period})
-XMFPP in_p last_p vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=2
-XMFPN in_p last_p vss vss sky130_fd_pr__nfet_g5v0d10v5 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=2
-XMFNP in_n last_n vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
-XMFNN in_n last_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Cw_in_p in_p vss 30f
-Cw_in_n in_n vss 20f
+* a copy of the driver's output stage with its wire load, driving the pfet and nfet inputs
+* together as in inswing_analog; its input is an ideal vdrv-level pulse, high for high_width,
+* which sets the switch on-time near 40 % at tt
+Vlast last vss pulse(0 {vdrv} 0.2n {edge} {edge} {high_width} {period})
+XMFP driven last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10
+XMFN driven last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
+Cw_out driven vss 40f
 
 * on-chip vdrv decoupling as in inswing_analog
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 
-Xcore in_p in_n gate drain vdrv vss inswing_core
+Xcore driven driven gate drain vdrv vss inswing_core
 Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 
 .control

@@ -5,9 +5,9 @@
 * carrier chain
 Xreceiver rf_in carrier carrier_b receiver_on shifter_on vdd vss_rx inswing_receiver
 Xshifter carrier carrier_b shifted vdd vdrv vss inswing_level_shifter
-Xdriver shifted driver_on hold gate drive_p drive_n vdrv vss inswing_driver
+Xdriver shifted driver_on hold gate driven vdrv vss inswing_driver
 Xclamp clamp_off gate hold vdrv vss inswing_clamp
-Xcore drive_p drive_n gate drain vdrv vss inswing_core
+Xcore driven driven gate drain vdrv vss inswing_core
 
 * decoupling, 151 pF on vdrv and 22 pF on vdd
 * vdd is decoupled to the receiver's quiet ground, so the switch current's bounce on vss does not reach the receiver's supply

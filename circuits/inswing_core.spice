@@ -2,7 +2,8 @@
 
 .subckt inswing_core in_p in_n gate drain vdrv vss
 
-* last stage, fan-out about 1.5 into the switch gate, pfets and nfets driven apart
+* last stage, fan-out about 1.5 into the switch gate, pfet and nfet inputs apart for a
+* break-before-make drive
 XMP gate in_p vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=550 L=0.5 nf=50 ad=137.5 as=143 pd=575 ps=598 $ pfet three times the nfet for equal edges
 XMN gate in_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=184 L=0.5 nf=16 ad=46 as=51.75 pd=192 ps=216
 

@@ -1,6 +1,6 @@
-* Tapered driver with its two whole-pulse carrier gates, on-phase timer, on-time limit and split output
+* Tapered driver with its two whole-pulse carrier gates, on-phase timer and on-time limit
 
-.subckt inswing_driver in driver_on hold sense out_p out_n vdrv vss
+.subckt inswing_driver in driver_on hold sense out vdrv vss
 
 * fail-safe enable, high through 200 kohm unless driver_on is driven
 XRFS vdrv enable_b vss sky130_fd_pr__res_high_po W=0.35 L=215 $ 200 kohm, 16 uA only while enabled
@@ -40,7 +40,7 @@ XMA3P gated_b timer_live vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.3
 XMA1N gated_b in_sharp stack_1 vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ starting input nearest the output
 XMA2N stack_1 timer_live stack_2 vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMA3N stack_2 first_open vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBP carrier gated_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMBN carrier gated_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cut: high while the carrier is high but the timer has run out, so the timer, not the carrier, ended the on-phase
@@ -91,37 +91,24 @@ XMS1N pass last_open_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as
 XMS2N pass expired vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * nand2 of carrier and pass: the last carrier gate
-XMG1P last_b carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=28 L=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMG2P last_b pass vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=28 L=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMG1N last_b carrier stack_3 vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ starting input nearest the output
-XMG2N stack_3 pass vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMG1P last_b carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMG2P last_b pass vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMG1N last_b carrier stack_3 vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ starting input nearest the output
+XMG2N stack_3 pass vss vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* split taper into the core's last stage
-* out_p drives the last stage's pfets and out_n its nfets. Each side is skewed to turn its own
-* devices off early and on late, which cuts the overlap current in the last stage. A longer
-* skew starves the gate at ss_hot, where the on-phase is barely longer than the chain's edges.
-
-* pull-up side
-XMEPP last_p last_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XMEPN last_p last_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMFPP out_p last_p vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=2
-XMFPN out_p last_p vss vss sky130_fd_pr__nfet_g5v0d10v5 W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=2 $ takes out_p fully low within the on-phase at ss_hot
-
-* pull-down side
-XMENP last_n last_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMENN last_n last_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak, so the nfets turn on late
-XMFNP out_n last_n vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=2
-XMFNN out_n last_n vss vss sky130_fd_pr__nfet_g5v0d10v5 W=36 L=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* taper into the core's last stage
+XMEP1 last last_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=21 L=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 m=4
+XMEN1 last last_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=28 L=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMFP out last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 $ fan-out about 3 into the core's last stage
+XMFN out last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
 
 * on-time loop
 Xloop sense in_sharp in_b cut hold_b last_open_b enable enable_b control floor vdrv vss inswing_on_time
 
 * estimated wire loads
 Cw_carrier carrier vss 10f
-Cw_last_p last_p vss 10f
-Cw_last_n last_n vss 10f
-Cw_out_p out_p vss 30f
-Cw_out_n out_n vss 20f
+Cw_last last vss 20f
+Cw_out out vss 40f
 Cw_sense sense vss 10f
 
 .ends inswing_driver

@@ -132,9 +132,9 @@ Vcarrier carrier_source vss pulse(0 {driver_supply} 0.2n {edge} {edge} {high} {p
 Rcarrier carrier_source carrier {source_resistance}
 
 * driver, clamp and core as in inswing_analog, with its vdrv decoupling
-Xdriver carrier driver_on hold gate drive_p drive_n vdrv vss inswing_driver
+Xdriver carrier driver_on hold gate driven vdrv vss inswing_driver
 Xclamp clamp_off gate hold vdrv vss inswing_clamp
-Xcore drive_p drive_n gate drain vdrv vss inswing_core
+Xcore driven driven gate drain vdrv vss inswing_core
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 Vcontrol xdriver.control vss pwl({control})
