@@ -11,7 +11,7 @@ include tb/tb.mk
 include flow/flow.mk
 include model/model.mk
 
-.PHONY: all setup build pa test pytest signoff sizing records crossings datasheet-table ci-cpu clean
+.PHONY: all setup build pa test pytest signoff sizing records timer-held-high crossings datasheet-table ci-cpu clean
 
 all: build
 
@@ -57,6 +57,16 @@ records: setup build
 	signoff sim $(CONFIG) carrier_gap --corner tt --out build/records/carrier_gap
 	signoff sim $(CONFIG) limit_time --at vdrain=2.0 --out build/records/limit_time
 	signoff sim $(CONFIG) driver_split --corner tt --schematic --out build/records/driver_split
+
+# the timer's output held high in a copy of the tree, so only the on-time limit ends the stuck pulse
+TIMER_HELD_HIGH := build/records/timer_held_high
+
+timer-held-high: setup build
+	rm -rf $(TIMER_HELD_HIGH) && mkdir -p $(TIMER_HELD_HIGH)/tree/build
+	git ls-files -z | xargs -0 cp --parents -t $(TIMER_HELD_HIGH)/tree
+	cp -r build/layout build/extracted $(TIMER_HELD_HIGH)/tree/build/
+	cd $(TIMER_HELD_HIGH)/tree && patch -p1 < $(CURDIR)/tests/cases/timer_held_high.patch
+	cd $(TIMER_HELD_HIGH)/tree && signoff sim $(CONFIG) limit_time --at vdrain=2.0 -j 2 --out ../limit_time
 
 # each block's shortest bench once at the crossings of the ranges, for doc/recorded_runs.rst
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_high_passives,ff_cold_high_passives,ss_hot_low_passives,ss_cold_low_passives

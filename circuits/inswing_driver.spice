@@ -54,12 +54,8 @@ XMU2P cut timer_live cut_top vdrv sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16
 XMU1N cut in_late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMU2N cut timer_live vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* on-time limit: expiry falls while the carrier is high and is restored as soon as it falls
-XMXP expiry carrier vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ restores expiry within a short low phase
-XMXN expiry carrier vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.9 L=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ with the MIM sets the limit, past the longest normal pulse at 860 MHz at ff_cold
-XCX expiry vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XMYP expired expiry vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMYN expired expiry vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* on-time limit
+Xlimit carrier control floor expired vdrv vss inswing_limit
 
 * hold, and hold delayed through a 100 kohm and 50 fF RC for the forced clear
 XMH1P hold_b hold vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.5 pd=3 ps=3
