@@ -51,12 +51,15 @@ signoff: setup build
 	exit $$status
 
 # recorded runs that no row uses, for doc/recorded_runs.rst and the README: the carrier lost and
-# restored in a packet (tt), a stuck carrier (every corner, at 2.0 V), and the driver supply split
-# by stage (tt; device currents need the schematic netlist)
+# restored in a packet (tt), a stuck carrier (every corner, at 2.0 V), the driver supply split
+# by stage (tt), pa at 10 dB back-off (tt), and the core's currents for its current-density
+# budget (ff_cold); device currents need the schematic netlist
 records: setup build
 	signoff sim $(CONFIG) carrier_gap --corner tt --out build/records/carrier_gap
 	signoff sim $(CONFIG) limit_time --at vdrain=2.0 --out build/records/limit_time
 	signoff sim $(CONFIG) driver_split --corner tt --schematic --out build/records/driver_split
+	signoff sim $(CONFIG) pa --corner tt --at vdrain=0.54 --out build/records/backoff
+	signoff sim signoff/inswing_core.toml core_currents --corner ff_cold --schematic --out build/records/core_currents
 
 # the timer's output held high in a copy of the tree, so only the on-time limit ends the stuck pulse
 TIMER_HELD_HIGH := build/records/timer_held_high

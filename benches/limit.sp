@@ -43,7 +43,7 @@ Xbuf_enable enable 0 0 vdd vdd enables sky130_fd_sc_hd__buf_2
 * driver, clamp and core as in the analog top, with its vdrv decoupling
 Xdriver carrier enables hold gate driven vdrv vss inswing_driver
 Xclamp enables gate hold vdrv vss inswing_clamp
-Xcore driven gate drain vdrv vss inswing_core
+Xcore driven driven gate drain vdrv vss inswing_core
 XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 Cw_hold hold vss 20f
 

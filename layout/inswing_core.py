@@ -31,13 +31,12 @@ IMPLANT = 0.125
 HVNTM = 0.185
 NWELL = 0.33
 STRAP = 0.6           # met1 and met2 on each source and drain strip of the switch
-STAGE_STRAP = 0.3     # met1 on the last stage's drain strips, narrow against the gate's wiring
-TRUNK = 3.2           # met4 gate trunk
-SPINE = 2.5           # met4 gathering the last stage's drain fingers
+TRUNK = 4.4           # met4 gate trunk
 
-# last stage, as in circuits/inswing_core.spice
-P_FINGERS, P_WIDTH = 50, 11.0
-N_FINGERS, N_WIDTH = 16, 11.5
+# last stage, as in circuits/inswing_core.spice, with the met1 and met2 width of its source and
+# drain strips and the height of the met4 spine that gathers its drains (current_density.rst)
+P_FINGERS, P_WIDTH, P_SOURCE, P_DRAIN, P_SPINE = 50, 11.0, 0.6, 0.3, 2.5
+N_FINGERS, N_WIDTH, N_SOURCE, N_DRAIN, N_SPINE = 16, 11.5, 0.7, 0.7, 4.5
 
 
 def snap(value):
@@ -202,7 +201,7 @@ def build():
     # right, where the rows' current has gathered, to keep the plane off the gate bus elsewhere
     drain_bar = (row_right + 0.5, row_right + 7.5)
     drain_top = top_tap - 0.68
-    bridge = row_right - 6.0
+    bridge = row_right - 12.0
     trunk = (middle - TRUNK / 2, middle + TRUNK / 2)
     foot = (middle - 4.25, middle + 4.25)
     rect(cell, "met3", 0.03, channel + 0.3, drain_bar[1], drain_top)
@@ -233,10 +232,11 @@ def build():
     stage_left = middle - (N_FINGERS * PITCH + STRIP) / 2
     nfet_right = stage_left + N_FINGERS * PITCH + STRIP
     in_n_bar = stage_n + N_WIDTH + 0.5
+    n_spine = stage_n + N_WIDTH / 2
     _, stage_n_top = fingers(cell, stage_left, stage_n, N_WIDTH, N_FINGERS, "n", in_n_bar,
                              (vss_top - 0.2, stage_n + N_WIDTH),
-                             spine=(stage_n + N_WIDTH / 2 - SPINE / 2, stage_n + N_WIDTH / 2 + SPINE / 2),
-                             strap=STRAP, drain_strap=STAGE_STRAP)
+                             spine=(n_spine - N_SPINE / 2, n_spine + N_SPINE / 2),
+                             strap=N_SOURCE, drain_strap=N_DRAIN)
     tap(cell, "p", stage_left - TAP_GAP - TAP, middle_tap, stage_left - TAP_GAP,
         stage_n_top, via=False)
     tap(cell, "p", nfet_right + TAP_GAP, middle_tap, nfet_right + TAP_GAP + TAP,
@@ -255,10 +255,11 @@ def build():
     stage_p = in_p_bar + 1.0 + 0.5
     vdrv_bottom = stage_p + P_WIDTH + 0.2
     vdrv_top = vdrv_bottom + 4.0
+    p_spine = stage_p + P_WIDTH / 2
     _, stage_p_top = fingers(cell, p_left, stage_p, P_WIDTH, P_FINGERS, "p", in_p_bar + 1.0,
                              (stage_p, vdrv_bottom),
-                             spine=(stage_p + P_WIDTH / 2 - SPINE / 2, stage_p + P_WIDTH / 2 + SPINE / 2),
-                             strap=STRAP, drain_strap=STAGE_STRAP)
+                             spine=(p_spine - P_SPINE / 2, p_spine + P_SPINE / 2),
+                             strap=P_SOURCE, drain_strap=P_DRAIN)
     ntap_top = stage_p_top + TAP_GAP + TAP
     tap(cell, "n", p_left - TAP_GAP - TAP, stage_p_top + TAP_GAP, p_right + TAP_GAP + TAP,
         ntap_top)
@@ -278,12 +279,10 @@ def build():
     # Last stage output: each drain strip is stacked up to a met4 spine across its device only
     # where the spine crosses it, and the spines join the trunk. A met3 plane over the devices,
     # or drain strips on met2 and met3 along their length, doubled the gate's wiring to vdrv and vss.
-    for left, right, bottom, height in ((p_left, p_right, stage_p, P_WIDTH),
-                                        (stage_left, nfet_right, stage_n, N_WIDTH)):
-        spine = bottom + height / 2
-        rect(cell, "met4", left + 0.25, spine - SPINE / 2, right - 0.25, spine + SPINE / 2)
-    rect(cell, "met4", trunk[0], -1.2, trunk[1], stage_p + P_WIDTH / 2)
-    pin(cell, "met4", "gate", trunk[0], -1.2, trunk[1], stage_p + P_WIDTH / 2 + SPINE / 2)
+    for left, right, spine, height in ((p_left, p_right, p_spine, P_SPINE),
+                                       (stage_left, nfet_right, n_spine, N_SPINE)):
+        rect(cell, "met4", left + 0.25, spine - height / 2, right - 0.25, spine + height / 2)
+    pin(cell, "met4", "gate", trunk[0], -1.2, trunk[1], p_spine + P_SPINE / 2)
 
     # shunt below the switch: vss bottom plate on met3, drain top plate on met4
     side = 50.4
