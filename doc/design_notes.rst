@@ -670,3 +670,209 @@ No run yet covers the margin with the receiver's duty moved by mismatch at
 ss_hot, so the work that removes the loop's error at ss_hot must show the
 margin over the carrier shapes that the receiver and shifter can give.
 
+
+Driver supply over its 45 mW budget
+-----------------------------------
+
+The driver supply was 63.9 mW at tt against 36.3 mW of output (``pa``,
+extracted core), and the plan budgets at most 45 mW. The split by stage
+(``driver_split``, schematic core, 58.9 mW) puts 26.4 mW in the core's last
+stage, of which about 18 mW charge the switch gate, 16.1 mW in the driver's
+output stage, which charges the last stage's 734 um of gate, and 6.2 mW in the
+stage before. With no overlap current at all, the switch gate, its drawn
+wiring, the last stage's own input and junctions and the carrier logic still
+come to about 51 mW, so the budget needs a smaller last stage as well as less
+overlap current, and a smaller last stage means slower gate edges, which cost
+0.003 to 0.004 dB a picosecond at ss_hot, where ``output_power`` had 0.14 dB
+in hand.
+
+The core now takes its pfets' and nfets' inputs apart (``in_p``, ``in_n``) so
+that a driver can turn one side off before the other turns on. Eleven cuts
+were run on the schematic (``signoff sim signoff/inswing.toml pa --corner tt
+--schematic``, and the same at ss_hot; attempts 2 to 6 through a scratch copy
+of ``pa`` that also prints the gate edges). The baseline is the single output
+stage, 58.9 mW, 15.83 dBm at tt and 13.49 dBm at ss_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Last stage (XMP/XMN um)
+     - Drive of in_p and in_n
+     - Driver mW, tt
+     - dBm, tt
+     - dBm, ss_hot
+     - PAE %, tt
+   * - 1
+     - 440/160
+     - each output stage gated by the other's output
+     - no gate pulses
+     -
+     -
+     -
+   * - 2
+     - 440/160
+     - two skewed chains, small
+     - 48.6
+     - 15.66
+     - 11.87
+     - 33.1
+   * - 3
+     - 440/160
+     - two skewed chains
+     - 54.4
+     - 15.72
+     - 13.28
+     - 31.7
+   * - 4
+     - 480/176
+     - two skewed chains
+     - 53.1
+     - 15.78
+     - 13.07
+     - 32.4
+   * - 5
+     - 550/184
+     - two skewed chains
+     - 58.8
+     - 15.82
+     - 13.41
+     - 31.0
+   * - 6
+     - 500/168
+     - as 5, smaller output stages
+     - 41.2 at ss_hot
+     -
+     - 13.33
+     -
+   * - 7
+     - 550/184
+     - as 5, stronger pull-up chain
+     - 60.6
+     - 15.84
+     - 13.44
+     - 30.6
+   * - 8
+     - 550/184
+     - skewed by weak output devices
+     - 31.6
+     - 10.64
+     -
+     - 17.4
+   * - 9
+     - 550/184
+     - skewed in the first inverter of each chain
+     - 53.4
+     - 15.76
+     - 11.90
+     - 32.3
+   * - 10
+     - 550/184
+     - one shared inverter into two output stages, no skew
+     - 61.4
+     - 15.80
+     - 13.43
+     - 30.3
+   * - 11
+     - 550/184
+     - as 10, pfets and nfets turned on slowly
+     - 56.9
+     - 15.70
+     - 13.26
+     - 31.1
+
+Every cut that turned a side on late, to stop the overlap current, also
+shortened or slowed the pull-up at ss_hot, where the on-phase at the last
+carrier gate (350 to 400 ps) is barely longer than the chain's own edges: the
+gate topped out at 1.8 to 2.5 V in cuts 2 and 9. A slow turn-on edge costs
+output power too (cut 11), because the class-E_VV switch closes at about
+1.2 VDD, not at zero. In cuts 5 and 7 in_p still crossed vdrv less 1 V before
+in_n was under 0.8 V, so those cuts did not break before making at all, and
+splitting the output stage with no skew (cut 10) cost 2.5 mW more than the
+single stage, since the two inputs then move at slightly different times.
+
+The driver keeps its single output stage, which drives both of the core's
+inputs, and the core keeps its split inputs for a later driver. With the
+redrawn core (less gate wiring, see below) ``pa`` gives 63.3 mW at tt and
+13.17 dBm at ss_hot. ``driver_supply`` (at most 45 mW at tt) is an own row and
+stays in ``signoff/pending`` with these attempts, until a re-centred network
+leaves room at ss_hot for slower gate edges.
+
+On-time limit set by one device against a MIM
+---------------------------------------------
+
+The one-shot that ends a stuck pulse was a 0.9 um nfet discharging a 4x4 um
+MIM while the carrier was high, so its set time followed the process and vdrv.
+In a copy with the timer's output held high it ended stuck pulses at 592, 798
+and 927 ps (ff_cold, tt, ss_cold), and the drain reached 5.55 V at ss_cold.
+
+The limit is now its own cell, ``inswing_limit``: a copy of the timer's ramp,
+charged from the loop's ``control`` (through a pfet half the size of the
+timer's XMDC) and ``floor`` (as the timer's XMDF) into a 4.2x4.2 um MIM from
+each rising edge of the driver's carrier, with the timer's own threshold
+inverter. Its set time follows the on-phase that the loop asks for. Its
+carrier inverter has a high threshold, because the driver's carrier takes
+about 300 ps to fall, and with a mid-level threshold the ramp went on charging
+and tripped after every normal pulse.
+
+The plan chose a set time of 1.25 to 1.35 on-phases from estimated crossings
+(the stuck-pulse length at which the drain reaches 5.0 V at 2.0 V). Measured
+on the real driver, clamp, extracted core and network, the crossings are much
+later and move with the process (``doc/recorded_runs.rst``, crossings of a
+stuck pulse): 821 ps at ff_cold to 1484 ps at ss_hot. The limit's ramp also
+starts about 290 ps after the timer's, at the carrier rather than the
+carrier gate's input, and the pass stage adds about 100 ps, so to stay off
+after normal pulses at 860 MHz at ff_cold its set time must be at least about
+1.55 on-phases there. It comes to 1.5 to 2.8 on-phases (``limit``), 0.76 to
+0.84 of the crossing at each corner, and every stuck pulse that it ends stays
+under 5.0 V. The control share is half the timer's so that control near vdrv
+lengthens the limit less than the on-phase.
+
+Found and not mended: with the loop's control forced to vdrv at ss_cold and
+860 MHz (a scratch run that holds control by a source), the timer's own pulses
+reach 802 ps and the drain 5.00 V, and a stuck pulse that the limit ends
+reaches 5.78 V. The loop's windup guard keeps control off that rail in every
+bench, but no row covers a control node held there.
+
+Drawn core's vss path under its current density
+------------------------------------------------
+
+In the first drawn core all the switch's and the last stage's source current
+left through one side, about 9 um of met2 and 3 um of met1, against 33 mA
+average at tt and 41 mA at ff_cold, which is at or over the kit's average
+limit at 90 C before any derating to 125 C. The redrawn core takes vss up
+from both buses through via2 and via3 arrays to a met4 plane over the switch,
+which is its vss pin, widens each source strap past the diffusion, bridges
+the two rows' drain planes across the channel near the drain bar where their
+current has gathered, and sizes the last stage's strips, spines and the gate
+trunk for the current each carries one way. ``layout/current_density.rst``
+gives the budget section by section against the kit's limits scaled to 125 C.
+
+The redraw also takes the last stage's drains up to a met4 spine across each
+device only where the spine crosses them, in place of a met3 plane over the
+devices and met2 along every drain strip. The gate's extracted wiring went
+from 347 fF to 288 fF (``signoff extract signoff/inswing_core.toml
+inswing_core``); most of what is left is the side-by-side strips of the last
+stage and the switch's poly beside its source and drain strips, which scale
+with the devices' width. The driver supply at tt fell from 63.9 to 63.3 mW,
+and output power at ss_hot rose from 13.14 to 13.17 dBm (``pa``).
+
+Shunt fault's top plate stopped at the drain bar
+------------------------------------------------
+
+The planted shunt fault doubles the MIM, and the layout script drew the MIM's
+met4 top plate up to the drain bar only, so in the fault's copy about 355
+via3 cuts on the larger capacitor had no met4 above them. The fault's run
+judges only its row, so this DRC error in the copy was never seen. The top
+plate is now drawn from the capacitor's own extent and joined to the drain
+bar, and the patched copy was run once through DRC and LVS, clean
+(``doc/recorded_runs.rst``).
+
+Core bench driven through a fixed resistance
+--------------------------------------------
+
+The core's own bench drove its input through 65 ohm, commented as a 105/35 um
+stage, while the driver's output stage is 240/80 um, and with the same
+resistance at every corner. It now drives the core's two inputs together from
+a copy of the driver's output stage with its wire load, fed by an ideal
+vdrv-level pulse, so the drive follows the corner as in the whole amplifier.

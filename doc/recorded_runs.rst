@@ -49,9 +49,10 @@ Driver supply by stage
 ``make records`` runs ``driver_split`` at tt with ``--schematic``, because the
 device currents are read by instance name, which only the schematic netlist
 keeps; so the core here is its schematic with no wiring loads, and the total
-is 5 mW under the 63.8 mW that ``pa`` gives with the extracted core. It was
-made with the limit's discharge device at 1.1 um. Each
-figure is the pfet's average drain current over the last 20 cycles times vdrv.
+is about 4 mW under the 63.3 mW that ``pa`` gives with the extracted core.
+Each figure is the pfet's average drain current over the last 20 cycles times
+vdrv. The run before the on-time limit became its own cell gave the same split
+to 0.1 mW (58.9 mW in all, with the limit in the rest).
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +60,10 @@ figure is the pfet's average drain current over the last 20 cycles times vdrv.
    * - Stage
      - mW at tt
    * - whole driver supply
-     - 58.9
+     - 59.0
    * - core's last stage (charges the 1 mm switch's gate)
      - 26.4
-   * - driver output stage into the core's input (XMFP)
+   * - driver output stage into the core's inputs (XMFP)
      - 16.1
    * - the stage before it (XMEP1)
      - 6.2
@@ -71,10 +72,18 @@ figure is the pfet's average drain current over the last 20 cycles times vdrv.
    * - carrier inverter after the first gate (XMBP)
      - 1.5
    * - the rest: input inverters, timer, on-time loop, latches, limit
-     - 6.0
+     - 6.1
 
-No sizing change was made against this split in this round; the taper and the
-core's last stage take 48.7 of the 58.9 mW.
+The sizing attempts against this split are in the design notes (driver supply
+over its 45 mW budget).
+
+``make records`` also runs ``pa`` at tt with the drain supply at 0.54 V, 10 dB
+of output power down (``signoff sim signoff/inswing.toml pa --corner tt --at
+vdrain=0.54``, extracted core): 5.89 dBm, drain efficiency 62.8 %, PAE 4.2 %,
+driver supply 62.2 mW, drain supply 6.2 mW. Before the core was redrawn it gave
+62.8 mW, PAE 4.1 % and drain efficiency 63.2 %. The driver's supply does not
+follow the output down, because it switches the same gate charge at any drain
+supply.
 
 Output power over the band and the on-time limit at every corner
 -----------------------------------------------------------------
@@ -177,13 +186,131 @@ A stuck carrier
 ``make records`` runs ``limit_time``: the driver, clamp and core from an ideal
 carrier that stays high from cycle 61 on, at 2.0 V of drain supply at every
 corner. In every corner the stuck pulse ends with the on-phase timer, as long
-as the normal pulse before it (tt 434 ps against 436 ps, ss_cold 438 against
-440, ff_hot 440 against 443, ff_cold 440 against 440; at ss_hot, where this
-ideal carrier leaves the timer no room, 313 against 205 ps), and the switch
-then stays off; the drain peaks at 3.76 V (tt), 3.50 V (ss_hot), 3.72 V
-(ss_cold), 3.87 V (ff_hot) and 4.08 V (ff_cold). The timer, not the one-shot,
-ends a stuck pulse, so this run does not measure the one-shot's own set time;
-that was not measured on its own.
+as the normal pulse before it, and the switch then stays off. These figures
+are from the run before the on-time limit became its own cell: tt 434 ps
+against 436 ps, ss_cold 438 against 440, ff_hot 440 against 443, ff_cold 440
+against 440 (at ss_hot, where this ideal carrier leaves the timer no room, 313
+against 205 ps), with the drain at 3.76 V (tt), 3.50 V (ss_hot), 3.72 V
+(ss_cold), 3.87 V (ff_hot) and 4.08 V (ff_cold).
+
+Crossings of a stuck pulse
+--------------------------
+
+The length of a stuck on-pulse, at the switch gate's 1.0 V level, at which the
+drain's peak after the switch opens reaches 5.0 V at 2.0 V drain supply and
+915 MHz. A scratch deck (the driver, clamp, extracted core and board network as
+in ``limit_time``) let the loop settle over 60 cycles, stuck the carrier high,
+held the timer's output at vdrv through 20 ohm from 0.1 cycle before the stuck
+edge, held the limit's output low and then drove it high at a set time. The
+end time was swept, and the crossing interpolated linearly between the two
+runs around 5.0 V. It was made with the first drawn core and the limit's
+first cell; the limit was held off in every run, so only its load on the
+carrier differs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing
+     - Runs around it (length, peak)
+     - Normal pulse
+   * - ff_cold
+     - 821 ps
+     - 756 ps, 4.87 V; 906 ps, 5.17 V
+     - 428 ps
+   * - tt
+     - 1144 ps
+     - 1081 ps, 4.91 V; 1282 ps, 5.19 V
+     - 431 ps
+   * - ss_cold
+     - 1262 ps
+     - 1256 ps, 4.99 V; 1408 ps, 5.33 V
+     - 422 ps
+   * - ff_hot
+     - about 1086 ps
+     - 841 ps, 4.73 V; 1143 ps, 5.06 V (the 1300 ps run stopped on a time step too small)
+     - 443 ps
+   * - ss_hot
+     - 1484 ps
+     - 1326 ps, 4.65 V; 1528 ps, 5.10 V
+     - 412 ps
+
+These are much later than the plan's estimates (about 690 to 725 ps at
+ff_cold, 800 ps at tt, 780 ps at ss_cold), and they move about 1.8 times from
+ff_cold to ss_hot. The limit's set time was chosen from them (design notes).
+
+The on-time limit alone
+-----------------------
+
+``limit`` (a row bench, at 2.0 V at every corner) lets the loop settle for 60
+cycles at 860 MHz, sticks the carrier high and holds the timer's output at
+vdrv through 20 ohm from 0.1 cycle before the stuck edge, so the limit alone
+ends that pulse. It prints the normal on-phase, the stuck pulse, their ratio,
+the drain's peak after the stuck pulse and the limit's highest output over the
+20 normal cycles before. The README gives the figures of the last CI run.
+
+``make timer-held-high`` copies the tree to ``build/records``, applies
+``tests/cases/timer_held_high.patch`` (a deliberate test bug that ties the
+timer's output high) and runs ``limit_time`` at every corner at 2.0 V, so the
+limit ends every pulse from the start, not only the stuck one. In this copy
+the loop winds its control down, and the limit, which follows control,
+shortens the pulses itself. On the committed design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stuck pulse
+     - Normal pulse before it
+     - Highest drain voltage over the run
+   * - tt
+     - 422 ps
+     - 292 ps
+     - 3.61 V
+   * - ss_hot
+     - 674 ps
+     - 813 ps
+     - 3.95 V
+   * - ss_cold
+     - 562 ps
+     - 354 ps
+     - 3.76 V
+   * - ff_hot
+     - 150 ps
+     - 150 ps
+     - 2.71 V
+   * - ff_cold
+     - 358 ps
+     - 361 ps
+     - 3.83 V
+
+The drain stays under 5.0 V at every corner. At ff_hot both measures found
+the same 150 ps pulse, and at ss_hot the pulse before the stuck one is the
+longer; neither was looked into further, and the peak is taken over the whole
+run in each case.
+
+Currents of the drawn core
+--------------------------
+
+``make records`` runs ``core_currents`` at ff_cold with ``--schematic``: the
+core driven as in ``core``, with zero-volt sources in its drain, vdrv and vss
+ports and its devices' currents read by name. Its figures and the budget that
+the layout is drawn to are in ``layout/current_density.rst``.
+
+The planted layout faults through DRC
+-------------------------------------
+
+A ``[[fault]]`` run judges only the row that it names, so the patched copies
+of the two layout faults were run once through DRC and LVS outside CI: each patch
+applied to a copy of the tracked files, the GDS built by
+``layout/inswing_core.py`` and ``signoff run signoff/inswing_core.toml --only
+drc,lvs`` in the copy. ``shunt_mim_density``: DRC clean (KLayout deck and
+Magic) and LVS matched, as the fault intends, since the schematic is patched
+too. ``switch_gate_bar_short``: DRC clean and LVS failed on the two switch
+fingers whose gates float. Before the shunt's top plate followed the
+capacitor's extent, the shunt fault's copy had about 355 via3 cuts with no
+met4 above them. The same copy's ``core`` bench gave 12.26 dBm at ss_hot
+(``core_output_power`` missed, as it must), against 13.31 dBm for the design.
 
 Shortened and re-stepped transients
 -----------------------------------
