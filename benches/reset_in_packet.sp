@@ -38,14 +38,17 @@ set num_threads=1
 * points; xtrtol keeps the 7 that every other bench runs with, under pa's 20 ps step limit.
 set xtrtol=7
 save drain vss xpa.gate i(Vvdrain)
-tran 4p 258.75n 0 20p
+tran 4p 228.75n 0 20p
 
-* reset at 201.9 ns; judged over the last 30 ns
+* reset at 201.9 ns; gate and drain current over the last 15 ns
+* The drain has rung down to within 0.1 V of its supply by 210 ns at every
+* corner, so no peak comes after the end of the run. The drain current printed
+* here is still the supply settling after the reset, about -0.03 mA.
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=228.75n to=258.75n
-meas tran idrain avg i(Vvdrain) from=228.75n to=258.75n
+meas tran gate_peak_v max vgs from=213.75n to=228.75n
+meas tran idrain avg i(Vvdrain) from=213.75n to=228.75n
 let drain_ma = -1e3*idrain
 echo "vds_peak_v = $&vds_peak_v"
 echo "gate_peak_v = $&gate_peak_v"

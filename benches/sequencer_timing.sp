@@ -24,10 +24,12 @@ vreset reset_source 0 pwl(0 0 20n 0 {20n+edge} {vdd})
 rreset reset_source rst_n 1k
 crst_n rst_n 0 5f $ estimated wire load
 
-* Enable, launched on clock edges 5 (161.25 ns) and 12 (380 ns)
+* Enable, launched on clock edges 2 (67.5 ns) and 9 (286.25 ns)
+* The launch must not come before edge 2, because the two-clock reset synchroniser
+* holds the register clear through edge 2 and an earlier enable starts a clock late.
 * The flip-flop's D moves half a period ahead of each launch edge.
-.param launch_on={5n+5*period}
-.param launch_off={5n+12*period}
+.param launch_on={5n+2*period}
+.param launch_off={5n+9*period}
 venable_d enable_source 0 pwl(0 0 {launch_on-period/2} 0 {launch_on-period/2+edge} {vdd}
 + {launch_off-period/2} {vdd} {launch_off-period/2+edge} 0)
 renable_d enable_source enable_d 1k
@@ -52,7 +54,9 @@ set num_threads=1
 save clk receiver_on shifter_on driver_on clamp_off ready
 + gate_receiver_on gate_shifter_on gate_driver_on gate_clamp_off gate_ready
 + vdd_bench i(vgates)
-tran 10p 0.8u 0 100p
+* Step limit of 400 ps, twice the input edges. The truncation error still cuts
+* every switching edge finer, so only the quiet stretches take longer steps.
+tran 10p 706.25n 0 400p
 
 meas tran t_supply find v(vdd_bench) at=1n
 let half = t_supply/2
@@ -60,8 +64,8 @@ let period = 31.25e-9
 let window = 2e-9
 
 * Launch edges at the sequencer's clock pin
-meas tran t_on_edge when v(clk)=$&half rise=6
-meas tran t_off_edge when v(clk)=$&half rise=13
+meas tran t_on_edge when v(clk)=$&half rise=3
+meas tran t_off_edge when v(clk)=$&half rise=10
 
 * Edge times and checks
 * Every output must cross half the supply exactly twice. The count is taken
@@ -72,7 +76,7 @@ compose fall_step values 4 3 2 1 1 4 3 2 1 1
 compose gate_level values 0 0 0 0 0 1 1 1 1 1
 set rise_suffix = _rise_ns
 set fall_suffix = _fall_ns
-let sequence_errors = 0
+let rtl_sequence_errors = 0
 let gate_sequence_errors = 0
 let index = 0
 foreach node receiver_on shifter_on driver_on clamp_off ready gate_receiver_on gate_shifter_on gate_driver_on gate_clamp_off gate_ready
@@ -99,14 +103,18 @@ foreach node receiver_on shifter_on driver_on clamp_off ready gate_receiver_on g
     let errors = 2
   end
   let gate_sequence_errors = gate_sequence_errors + errors*gate_level[index]
-  let sequence_errors = sequence_errors + errors*(1 - gate_level[index])
+  let rtl_sequence_errors = rtl_sequence_errors + errors*(1 - gate_level[index])
   let index = index + 1
 end
-echo "sequence_errors = $&sequence_errors"
+let sequence_errors = rtl_sequence_errors + gate_sequence_errors
+echo "rtl_sequence_errors = $&rtl_sequence_errors"
 echo "gate_sequence_errors = $&gate_sequence_errors"
+echo "sequence_errors = $&sequence_errors"
 
 * Idle current of the gate-level sequencer over the last 200 ns
-meas tran t_idle_current avg i(vgates) from=600n to=0.8u
+* The window starts 220 ns after the withdrawal edge. It is not a whole number
+* of clocks, so a window at another phase reads up to 0.02 uA more.
+meas tran t_idle_current avg i(vgates) from=506.25n to=706.25n
 let idle_current_ua = -t_idle_current*1e6
 echo "idle_current_ua = $&idle_current_ua"
 .endc

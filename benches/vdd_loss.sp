@@ -21,16 +21,18 @@ Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
 .control
 set num_threads=1
 save drain vss xpa.gate xpa.hold i(Vvdrain) i(Vvdrv)
-tran 4p 400n 0 20p
+tran 4p 250n 0 20p
 
-* judged over the last 100 ns, with the core supply gone for 100 ns
+* judged over the last 30 ns, from 20 ns after the core supply is gone
+* After the ramp the gate only decays at every corner, so an earlier window reads
+* higher than a later one and is the stricter test.
 let vds = v(drain) - v(vss)
 let vgs = v(xpa.gate) - v(vss)
 meas tran vds_peak_v max vds
-meas tran gate_peak_v max vgs from=300n to=400n
-meas tran hold_v avg v(xpa.hold) from=300n to=400n
-meas tran idrain avg i(Vvdrain) from=300n to=400n
-meas tran idrv avg i(Vvdrv) from=300n to=400n
+meas tran gate_peak_v max vgs from=220n to=250n
+meas tran hold_v avg v(xpa.hold) from=220n to=250n
+meas tran idrain avg i(Vvdrain) from=220n to=250n
+meas tran idrv avg i(Vvdrv) from=220n to=250n
 let drain_ma = -1e3*idrain
 let driver_ma = -1e3*idrv
 echo "vds_peak_v = $&vds_peak_v"
