@@ -27,9 +27,9 @@ The receiver is an AC-coupled inverter biased at its trip point through a
 feedback resistor, followed by two squaring inverters. A pulsed level shifter
 lifts the carrier from vdd to vdrv. The driver gates the carrier on whole
 pulses, ends each on-phase with a timer whose current the on-time loop sets,
-ends any pulse that runs long with a one-shot, and tapers up to the core. The
-core is the drawn part: the last driver stage, the switch and a 5.1 pF MIM
-shunt. The clamp holds the switch gate low whenever the amplifier is not
+ends any pulse that runs long with a one-shot that follows the on-phase, and
+tapers up to the core. The core is the drawn part: the last driver stage with
+separate pfet and nfet inputs, the switch and a 5.1 pF MIM shunt. The clamp holds the switch gate low whenever the amplifier is not
 running, also with vdd missing.
 
 Pins
@@ -359,9 +359,11 @@ below) is 6834.9 um²:
 What was not run or not met
 ---------------------------
 
-- The stretch row for power-added efficiency is missed: 28.5 % at tt
-  against 35 %. The driver takes about half of the supply, and no sizing
-  change was made against it.
+- The stretch row for power-added efficiency is missed at tt, and the
+  project's row for the driver supply (at most 45 mW at tt) is open with
+  63.3 mW: the driver takes about half of the supply, and eleven sizing
+  attempts saved none of it without losing output power at ss_hot (design
+  notes).
 - Output power off 915 MHz is judged at tt only. ss_hot was run once over
   the band, giving 13.34, 13.14 and 13.02 dBm at 860, 915 and 960 MHz; the
   other corners were last run over the band before the on-time loop changed.
@@ -376,8 +378,10 @@ What was not run or not met
   macro as built.
 - Mismatch was run only for the receiver's duty and the switch on-time, with
   30 samples each at tt.
-- The on-time limit's one-shot was not timed on its own, because the timer
-  ends a stuck carrier's pulse first at every corner.
+- The on-time limit is timed on its own by the ``limit`` bench at 860 MHz
+  and 2.0 V at every corner, with the timer's output held high from just
+  before the carrier sticks. With the loop's control forced to vdrv (no bench
+  holds it there) a stuck pulse at ss_cold rings the drain to 5.78 V.
 - The sequencer's flow times the kit's nearest Liberty corners (ss at 100 C
   and 1.60 V, ff at -40 C and 1.95 V), since the kit has none at 125 C and
   1.98 V.

@@ -460,6 +460,173 @@ moves by up to half a step at each edge. ``pa``, ``core`` and
 circuit. With the crossings, ``on_time_mismatch`` gave the same on-time with the 20 ps
 limit (table above) and keeps it; ``core`` kept the 4 ps step then.
 
+Shorter safety and sequencer benches
+------------------------------------
+
+Three benches were cut to the time their figures need. Each was run before
+and after at every corner with ``/usr/bin/time -v signoff sim
+signoff/inswing.toml BENCH --corner C`` (``reset_in_packet`` with ``--at
+vdrain=2.0``, and at the corner's own drain supply through a scratch
+configuration), on the design before the core was redrawn. CPU seconds on
+this shared machine move by a third from run to run (one ``vdd_loss`` deck
+took 142.9 s and 190.1 s), so the time points of a side-by-side run at tt are
+given too: ``sequencer_timing`` 9,152 to 3,074 (55.0 to 28.9 s), ``vdd_loss``
+21,515 to 14,014 (122.9 to 95.0 s), ``reset_in_packet`` at 2.0 V 14,736 to
+13,224 (104.7 to 98.0 s).
+
+``sequencer_timing`` launches enable on clock edges 2 and 9 (was 5 and 12),
+ends at 706.25 ns (was 800 ns) with its 200 ns idle-current window at the same
+clock phase, and runs under a 400 ps step limit (was 100 ps); the switching
+edges are still cut finer by the truncation error. Its figure
+``sequence_errors`` counted only the RTL's outputs, though the row says RTL
+and gates; it now counts both, and prints each apart. Launching on edge 1 gave
+five errors in each, because the reset synchroniser holds the register clear
+through edge 2, and an idle window of four whole clocks read 0.220 uA against
+0.206 uA, because the figure depends on the clock phase of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors (RTL and gates), before and after
+     - Idle uA, before and after
+     - Largest move of an edge
+     - CPU s, before and after
+   * - tt
+     - 0 and 0
+     - 0.2059, 0.2058
+     - 17 ps
+     - 58.9, 39.7
+   * - ss_hot
+     - 0 and 0
+     - 0.1889, 0.1893
+     - 28 ps
+     - 82.7, 30.6
+   * - ss_cold
+     - 0 and 0
+     - 0.1751, 0.1743
+     - 19 ps
+     - 66.1, 37.9
+   * - ff_hot
+     - 0 and 0
+     - 0.2892, 0.2897
+     - 10 ps
+     - 61.3, 39.7
+   * - ff_cold
+     - 0 and 0
+     - 0.2290, 0.2293
+     - 6 ps
+     - 65.9, 50.5
+
+``vdd_loss`` ends at 250 ns and judges the gate from 220 to 250 ns (was 400 ns,
+judged from 300 ns). The core supply still ramps down from 100 to 200 ns, and
+the drain peaks between 122 and 154 ns. After the ramp the gate only decays,
+so the earlier window reads higher and is the stricter test. The drain and
+driver currents, which no row reads, rise from nA to under a uA (tt drain
+current 0.68 nA to 12 nA). A 50 ps step limit over the whole 400 ns was tried
+and moved the tt peak by 17.8 mV, so the step was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak V, before and after
+     - Gate, before and after
+     - CPU s, before and after
+   * - tt
+     - 3.5832, 3.5832
+     - 0.057 uV, 4.33 uV
+     - 190.1, 95.5
+   * - ss_hot
+     - 2.9485, 2.9485
+     - 0.112 uV, 1.72 uV
+     - 135.9, 68.0
+   * - ss_cold
+     - 3.0394, 3.0394
+     - 0.020 uV, 0.76 uV
+     - 118.1, 78.0
+   * - ff_hot
+     - 4.1991, 4.1991
+     - 0.235 uV, 37.4 uV
+     - 107.9, 92.6
+   * - ff_cold
+     - 4.2019, 4.2019
+     - 0.020 uV, 3.20 uV
+     - 176.3, 87.2
+
+``reset_in_packet`` ends at 228.75 ns (was 258.75 ns), with the reset still at
+201.9 ns and the printed gate and drain current over the last 15 ns. The drain
+peaks between 180 and 205 ns and is within 0.1 V of its supply by 210 ns at
+every corner. The printed drain current, which no row reads, is now the
+supply settling after the reset (about -21 to -32 uA against -0.3 to -1.2 uA).
+A 50 ps step limit moved the tt peak by 2.2 mV and was not kept. The peak is
+the same to the last digit at every corner, at 2.0 V and at the corner's own
+drain supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak at 2.0 V
+     - Peak at own supply
+     - Gate at 2.0 V, mV before and after
+     - CPU s at 2.0 V, before and after
+   * - tt
+     - 3.7291
+     - 3.3688
+     - 0.19, 0.57
+     - 129.4, 89.9
+   * - ss_hot
+     - 3.4589
+     - 2.8072
+     - 0.19, 0.71
+     - 133.2, 97.2
+   * - ss_cold
+     - 3.6446
+     - 2.9338
+     - 0.12, 0.44
+     - 115.1, 128.2 (machine load; its time points fell as at the others)
+   * - ff_hot
+     - 3.9224
+     - 3.9224
+     - 0.27, 1.38
+     - 106.2, 93.6
+   * - ff_cold
+     - 3.9894
+     - 3.9894
+     - 0.18, 0.90
+     - 155.1, 87.6
+
+``on_time_loop`` was not shortened. Before (the committed deck): phase margin
+85.01 deg at tt, 66.91 at ss_hot, 86.96 at ss_cold, 80.11 at ff_hot and 83.83
+at ff_cold, in 182 to 299 s. Each cut moved the margin at some corner by more
+than half a degree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Margin moved
+   * - record ending at 305 ns, not 315 ns (from the saved waveforms)
+     - ff_cold +0.75 deg
+   * - record ending at 300 ns
+     - ff_cold +0.89 deg
+   * - reference step 20 ns earlier, at 145 ns
+     - ss_hot +0.65 deg, ff_cold +4.4 deg
+   * - trtol 10
+     - ss_hot -0.88 deg, for 6 % less CPU
+   * - device bypass
+     - ss_hot +1.35 deg
+   * - reltol 2e-3 (an earlier run)
+     - ss_hot -1.06 deg, tt -2.1 deg
+
+The loop still drifts by 0.01 to 3.1 mV over the 20 ns before the step, and a
+change of the solver's settings moves the margin by about a degree, so the
+figure carries about a degree of settling and numerical uncertainty. A stand-in
+for the receiver and shifter (their output recorded per corner) was not built:
+it would go out of date with every change to them or to the driver that loads
+the shifter, and the row measures the loop in the whole chain.
+
 Newton tolerance of the whole-chain benches
 -------------------------------------------
 

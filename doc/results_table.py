@@ -15,6 +15,7 @@ SOURCES = {
     "sequencer_reset": "RTL in Icarus",
     "sequencer_flow": "routed gates, OpenSTA",
     "core": "extracted core alone",
+    "limit": "driver, clamp and core: core extracted, others schematic",
 }
 WHOLE_CHAIN = "whole chain: core extracted, other blocks schematic"
 
