@@ -296,28 +296,28 @@ The headline figures at 915 MHz and 0 dBm of carrier are the following.
      - Typical (tt)
      - Source
    * - output power into 50 ohm
-     - 13.14 dBm (ss_hot)
+     - 13.16 dBm (ss_hot)
      - 15.60 dBm
      - ``pa``, extracted core
    * - drain efficiency
-     - 53.6 % (ss_hot)
-     - 61.8 %
+     - 53.3 % (ss_hot)
+     - 61.4 %
      - ``pa``, extracted core
    * - total supply power (drain, driver, core)
      - (judged at tt)
      - 123.6 mW
      - ``pa``, extracted core
    * - power-down current, all supplies, clk running
-     - 0.62 uA (ff_hot)
+     - 0.63 uA (ff_hot)
      - 0.23 uA
      - ``powerdown``
    * - enable edge to output within 0.5 dB
-     - 172.7 ns (ss_hot)
-     - 151.9 ns
+     - 173.8 ns (ss_hot)
+     - 149.7 ns
      - ``wakeup``, sequencer RTL in the loop
    * - peak drain voltage at 2.0 V drain supply
-     - 4.08 V (ff_cold)
-     - 3.76 V
+     - 4.05 V (ff_cold)
+     - 3.74 V
      - ``pa`` at vdrain 2.0 V
 
 Curves
@@ -349,8 +349,10 @@ and the model puts the drain efficiency there about a point above its
 full-power value (``backoff_efficiency``), because the switch works deep in
 triode and the network is linear.
 
-The drawn core (last driver stage, switch in two rows of fingers, MIM shunt
-below) is 6834.9 um²:
+The drawn core (last driver stage with separate pfet and nfet inputs, switch
+in two rows of fingers under a met4 vss plane, MIM shunt below) is 7207.7 um²,
+with its straps sized against the kit's current-density limits scaled to 125 C
+(``layout/current_density.rst``):
 
 .. figure:: inswing_core_layout.png
 

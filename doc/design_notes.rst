@@ -793,8 +793,8 @@ single stage, since the two inputs then move at slightly different times.
 
 The driver keeps its single output stage, which drives both of the core's
 inputs, and the core keeps its split inputs for a later driver. With the
-redrawn core (less gate wiring, see below) ``pa`` gives 63.3 mW at tt and
-13.17 dBm at ss_hot. ``driver_supply`` (at most 45 mW at tt) is an own row and
+redrawn core (less gate wiring, see below) ``pa`` gives 63.5 mW at tt and
+13.16 dBm at ss_hot (the fresh-clone CI run named in the README). ``driver_supply`` (at most 45 mW at tt) is an own row and
 stays in ``signoff/pending`` with these attempts, until a re-centred network
 leaves room at ss_hot for slower gate edges.
 
@@ -854,8 +854,11 @@ devices and met2 along every drain strip. The gate's extracted wiring went
 from 347 fF to 288 fF (``signoff extract signoff/inswing_core.toml
 inswing_core``); most of what is left is the side-by-side strips of the last
 stage and the switch's poly beside its source and drain strips, which scale
-with the devices' width. The driver supply at tt fell from 63.9 to 63.3 mW,
-and output power at ss_hot rose from 13.14 to 13.17 dBm (``pa``).
+with the devices' width. The met4 vss plane over the drain planes adds drain
+capacitance: Magic gives 577 fF from drain to vss against 459 fF, and the
+model's block run 6.22 pF of drain capacitance at tt against 6.09 pF. In the
+fresh-clone CI run the driver supply at tt was 63.5 mW against 63.9 mW, and
+output power at ss_hot 13.16 dBm against 13.14 dBm (``pa``).
 
 Shunt fault's top plate stopped at the drain bar
 ------------------------------------------------

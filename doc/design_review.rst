@@ -28,7 +28,7 @@ First review of the plan
      - On-time about 40 % at the switch's turn-on level, alpha between 1
        and 1.5 (the design set uses 1.25 and predicts 2.17 VDD).
      - ``peak_drain_voltage``, ``on_time``
-     - both met: 4.08 V worst (ff_cold); on-time 39.2 to 40.5 %
+     - both met: 4.05 V worst (ff_cold); on-time 39.1 to 40.4 %
    * - R2
      - The chain had no duty budget, and 55 to 60 % on-time gives 5.2 to
        5.55 V.
@@ -52,7 +52,7 @@ First review of the plan
      - serious
      - The 40 % operating point, and a whole first pulse.
      - ``wakeup_peak_drain_voltage`` at 2.0 V, every corner
-     - met: 4.08 V worst (ff_cold)
+     - met: 4.02 V worst (ff_cold)
    * - R5
      - A pulse cut short at turn-off rang the drain to 5.3 V.
      - serious
@@ -60,7 +60,7 @@ First review of the plan
        stops on whole pulses, and clamp_off falls first.
      - ``wakeup_peak_drain_voltage`` (includes shut-down),
        ``reset_in_packet_peak_drain_voltage``
-     - both met: 4.08 V and 4.05 V worst (ff_cold)
+     - both met: 4.02 V and 3.96 V worst (ff_cold)
    * - R6
      - A static level at the switch gate turns the switch on and draws
        0.34 to 0.51 A.
@@ -184,7 +184,7 @@ Second set of cases
        on-time loop sets (N1), so the chain's own error no longer adds up.
        The budget below is kept for the blocks before the driver.
      - ``on_time``, ``level_shifter_skew``, ``receiver_duty_mismatch``
-     - all met; on-time 39.2 to 40.5 %
+     - all met; on-time 39.1 to 40.4 %
 
 Findings from the first cut's waveforms
 ---------------------------------------
@@ -211,8 +211,8 @@ Findings from the first cut's waveforms
        last carrier gate is shut or its carrier detector sees no pulse.
      - ``wakeup_peak_drain_voltage`` at 2.0 V at every corner;
        ``on_time_stability``; ``carrier_gap`` (recorded run)
-     - ``wakeup_peak_drain_voltage`` met, 4.05 V worst (ff_cold);
-       ``on_time_stability`` met, 66.9 deg worst (ss_hot), and 62.6 deg at
+     - ``wakeup_peak_drain_voltage`` met, 4.02 V worst (ff_cold);
+       ``on_time_stability`` met, 66.6 deg worst (ss_hot), and 62.6 deg at
        the crossing ss_hot with low passives (recorded run); in
        ``carrier_gap`` the control moved 14 mV over a 50 ns gap (before the
        loop's last change, not run again)
@@ -227,10 +227,10 @@ Findings from the first cut's waveforms
      - ``carrier_loss_peak_drain_voltage``,
        ``vdd_loss_peak_drain_voltage``; ``band`` prints the limit's output at
        860, 915 and 960 MHz and ``pa`` at 915 MHz
-     - both peaks met: 4.08 V and 4.20 V worst; the limit's output stays
-       at 0.07 to 0.87 V in ``pa`` at 915 MHz, but reaches 1.26 V of 3.6 V at
-       860 MHz at ff_cold (recorded runs); a stuck carrier is ended by the
-       timer, so the one-shot's own set time was not measured
+     - both peaks met: 4.05 V and 4.16 V worst; the one-shot is now the
+       cell of T2 below, timed on its own by ``limit``; its output stays at
+       0.07 to 0.16 V in ``pa`` at 915 MHz and at most 0.22 V on normal pulses
+       at 860 MHz (ff_cold)
    * - N3
      - The clamp cannot hold the switch gate against the last stage, so a
        stuck carrier in a vdd ramp or a reset rang the drain to 11.0 V.
@@ -238,7 +238,7 @@ Findings from the first cut's waveforms
      - The on-time limit of N2.
      - ``vdd_loss_peak_drain_voltage`` at every corner;
        ``reset_in_packet_peak_drain_voltage`` at 2.0 V at every corner
-     - both met: 4.22 V worst (ff_hot) in the vdd ramp, 4.05 V
+     - both met: 4.16 V worst (ff_cold) in the vdd ramp, 3.96 V
        worst (ff_cold) for the reset
    * - N4
      - The level shifter's latch did not complete within a half period, its
@@ -261,7 +261,7 @@ Findings from the first cut's waveforms
        behind it.
      - ``carrier_loss_peak_drain_voltage``; ``carrier_loss`` prints the last
        and the normal pulse width
-     - met: 4.09 V worst (ff_cold); last pulse 0.542 to 0.573 ns
+     - met: 4.05 V worst (ff_cold); last pulse 0.542 to 0.573 ns
        against normal pulses of 0.541 to 0.573 ns, at most 1.1 ps longer
        (ff_hot)
    * - N6
@@ -271,10 +271,7 @@ Findings from the first cut's waveforms
      - Sharper shifter edges (N4), and the split by stage recorded.
      - ``supply_power``, ``power_added_efficiency`` (stretch);
        ``driver_split`` (recorded run)
-     - ``pa`` gives 63.9 mW of driver supply at tt; the recorded
-       split (schematic core) puts 26.4 mW in the core's last stage and 22.3
-       mW in the driver's taper; PAE 28.5 % (stretch, missed); no sizing
-       change made
+     - taken further as T3 below
    * - N7
      - CI took 25 minutes in a fresh clone, and the extracted core and new
        rows add to it.
@@ -285,9 +282,122 @@ Findings from the first cut's waveforms
        carrier-loss rows judged at 2.0 V only. Each change shown once to give
        the same figure (``doc/recorded_runs.rst``).
      - the README's CI time
-     - 22.8 and 25.9 minutes in the last two fresh-clone runs (172.2 and
-       195.6 minutes of CPU, 8 cores), under the 30-minute aim; the README
-       gives the CPU of each bench
+     - taken further as P5 below
+
+Review after the drawn core
+---------------------------
+
+With every row met, the design was reviewed again against its worst corner,
+its driver's waste, the limit's reliance on the timer, the drawn core and the
+CPU of CI. These eight findings are closed or listed here; the others of that
+review (the output margin at ss_hot across the band and over mismatch, the
+on-time spread at ss_hot, the model's loop and curves, the flow's parasitics,
+the harmonics, load mismatch and mode-change runs and the datasheet's
+integrator items) are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Today
+   * - T2
+     - With the timer's output held high in a copy, the on-time limit ended
+       stuck pulses at 592, 798 and 927 ps (ff_cold, tt, ss_cold) and the
+       drain reached 4.57, 5.005 and 5.55 V at 2.0 V. Every peak row rested
+       on the timer.
+     - serious
+     - The limit is its own cell, ``inswing_limit``: a copy of the timer's
+       ramp from the loop's control and floor, so its set time follows the
+       on-phase.
+     - ``limit_peak_drain_voltage``, ``limit_idle_margin`` and
+       ``limit_idle`` at 2.0 V at every corner; ``make timer-held-high``
+       (recorded)
+     - the three rows met at every corner: peak 4.67 V worst (ff_hot),
+       the stuck pulse at least 238 ps past the normal on-phase (ff_cold),
+       the output on normal pulses at most 0.22 V (ff_cold); with the timer
+       tied high, 3.95 V worst (ss_hot)
+   * - T3
+     - Driver supply 63.9 mW at tt against 36.3 mW of output (PAE 28.5 %),
+       and 62.8 mW at 10 dB back-off (PAE 4.1 %).
+     - serious
+     - Separate pfet and nfet inputs for the core's last stage and a gate
+       collection with less wiring (347 to 288 fF). Eleven sizing attempts of
+       the driver were run (design notes); none saved supply without losing
+       more output power at ss_hot than the row leaves, so the driver keeps one
+       output stage into both inputs.
+     - ``driver_supply`` (own row, in ``signoff/pending``),
+       ``power_added_efficiency``; ``driver_split`` and ``pa`` at 0.54 V
+       (recorded)
+     - 63.5 mW at tt, open in ``signoff/pending``; PAE 28.6 % (stretch,
+       missed); at 10 dB back-off 62.2 mW and PAE 4.2 %
+   * - T7
+     - The drawn core's vss left through about 9 um of met2 and 3 um of met1
+       for 33 mA (tt) to 41 mA (ff_cold) average, at or over the kit's limit
+       at 90 C.
+     - serious
+     - vss taken up through via2 and via3 arrays to a met4 plane over the
+       switch, wider source straps, drain planes bridged near the bar, and
+       every section sized from a budget against the kit's limits scaled to
+       125 C.
+     - ``layout/current_density.rst`` from ``core_currents`` (recorded);
+       drc and lvs of ``signoff/inswing_core.toml``
+     - every section within its limit at the ff_cold currents, the tightest at
+       93 %; DRC and LVS clean
+   * - T8
+     - The shunt fault's patch kept the met4 top plate at the drain bar, so
+       the doubled MIM had about 355 via3 cuts without met4, unseen because
+       the fault's run judges only its row.
+     - minor
+     - The top plate is drawn from the capacitor's own extent.
+     - DRC and LVS of the patched copy, once (recorded)
+     - clean; LVS matches as the fault intends, and ``core_output_power``
+       catches it (12.26 dBm at ss_hot)
+   * - T9
+     - The core's bench drove it through a fixed 65 ohm, commented as a stage
+       smaller than the driver's, the same at every corner.
+     - minor
+     - A copy of the driver's output stage drives the core.
+     - ``core_output_power``
+     - met at every corner, 13.30 dBm worst (ss_hot)
+   * - P1
+     - A set time that follows the process moves about 1.57 times from
+       ff_cold to ss_cold, while the 5.0 V crossing was estimated to move
+       about 1.1 times.
+     - serious
+     - The set time follows the loop's on-phase. The crossings, measured at
+       every corner, are 821 ps (ff_cold) to 1484 ps (ss_hot), later than
+       estimated, and the set time is 1.5 to 2.8 on-phases, 0.76 to 0.84 of
+       the crossing.
+     - ``limit`` at every corner; the crossings and ``make timer-held-high``
+       (recorded)
+     - as T2; with the loop's control forced to vdrv at ss_cold a stuck pulse
+       reaches 5.78 V, listed in ``signoff/pending``
+   * - P3
+     - A 45 mW driver gives 33.7 % PAE at today's output, and the switched
+       capacitance alone comes to about 47 mW before any overlap current.
+     - serious
+     - As T3; the core's layout, LVS, layout fault, row and current budget
+       were made again for the split inputs.
+     - ``power_added_efficiency``, ``driver_supply``, ``signoff run
+       signoff/inswing_core.toml``
+     - PAE 28.6 % (stretch, missed) and ``driver_supply`` open; the core's
+       configuration ends in ``SIGNOFF PASS`` with both faults caught
+   * - P5
+     - The CPU of CI had no budget, and a slower or smaller machine would
+       pass CI's limits.
+     - serious
+     - At most 200 CPU minutes and 30 minutes on 8 cores. ``sequencer_timing``,
+       ``vdd_loss`` and ``reset_in_packet`` were cut to the time their figures
+       need, each shown before and after; no shorter ``on_time_loop`` gave the
+       same margin.
+     - the README's CI time, with CPU minutes by bench
+     - 21.4 minutes and 160.0 minutes of CPU in the last fresh-clone run
+       on this machine's 8 cores; the README gives the CPU of each bench
 
 On-time budget
 --------------
@@ -326,7 +436,7 @@ in a scratch run of the whole chain at ss_hot (with an earlier, longer
 narrowing delay) the receiver gave 51.2 %, the level shifter 59.4 % and the
 switch gate 66.7 %, while tt stayed near 41 %. The driver now closes the loop
 on the switch gate itself: ``pa`` holds 39.1 % (ss_hot) to 40.4 % (ff_hot),
-and 30 mismatch samples at tt give 39.0 to 40.3 % (``on_time_mismatch``). The
+and 30 mismatch samples at tt give 39.2 to 40.2 % (``on_time_mismatch``). The
 driver's own row of the table is no longer an open-loop share; what it must
 do is give the loop room, a carrier-high phase longer than the on-phase that
 the loop asks for, which at ss_hot it has by little (design notes).

@@ -960,9 +960,10 @@ supply from the back-off supply to 2.0 V, and over -40 to 125 C, and
 ``model/sensitivity.py`` at each corner. It writes ``doc/model_curves.png``,
 ``doc/model_waveforms.png``, ``records/model_sweep.csv`` and
 ``records/model_sensitivity.txt``. It was last run on the committed circuits
-after the on-time loop and the driver's cut timing changed, at ngspice's
-default reltol in the block runs and 2e-3 in the whole chain; its bench
-figures at each corner are those of the CI run in the README's model table.
+after the core was redrawn and the on-time limit became its own cell, at
+ngspice's default reltol in the block runs and 2e-3 in the whole chain; its
+bench figures at each corner are those of the CI run in the README's model
+table, to the last digit.
 Transistor points on the curves are the bench's own whole chain at 915 MHz
 (every corner) and ``band`` at tt (15.74, 15.60 and 15.54 dBm at 860, 915
 and 960 MHz).
@@ -977,17 +978,17 @@ and 960 MHz).
      - ff_hot
      - ff_cold
    * - output power at 860 / 960 MHz (dBm)
-     - 15.75 / 15.50
-     - 13.38 / 13.10
+     - 15.73 / 15.48
+     - 13.39 / 13.10
      - 14.68 / 14.41
-     - 16.49 / 16.27
-     - 17.43 / 17.20
+     - 16.46 / 16.23
+     - 17.41 / 17.19
    * - drain efficiency at 860 / 960 MHz (%)
-     - 63.6 / 61.2
-     - 55.8 / 53.1
-     - 62.7 / 59.5
-     - 62.3 / 61.0
-     - 68.3 / 66.6
+     - 63.3 / 60.8
+     - 55.5 / 52.7
+     - 62.3 / 58.9
+     - 62.2 / 60.6
+     - 68.1 / 66.2
 
 At ss_hot the model gave 13.13 dBm at 960 MHz, where ``band`` then gave
 11.18 dBm (recorded runs above). The model holds the
@@ -995,8 +996,8 @@ on-time at the loop's balance found at 915 MHz and takes the gate waveform of
 915 MHz, so the 2 dB drop was not in the switch and network. This agreed
 with the scratch runs of ``pa`` at 960 MHz above, which found the chain's
 on-time at 30.3 % there. With the driver's cut and the loop changed, ``band``
-at ss_hot gives 13.02 dBm at 960 MHz, and the model of the last sweep
-13.10 dBm.
+at ss_hot gave 13.02 dBm at 960 MHz (before the core was redrawn), and the
+model of the last sweep gives 13.10 dBm.
 The temperature curves take each block figure linear in temperature between
 the cold and hot runs of one process, so they are exact at the corners alone.
 
