@@ -775,7 +775,7 @@ stage, 58.9 mW, 15.83 dBm at tt and 13.49 dBm at ss_hot on the schematic.
      - 30.3
    * - 11
      - 550/184
-     - as 10, pfets and nfets turned on slowly
+     - as 10, the pfets turned on slowly and the nfets off fast
      - 56.9
      - 15.70
      - 13.26
@@ -784,12 +784,14 @@ stage, 58.9 mW, 15.83 dBm at tt and 13.49 dBm at ss_hot on the schematic.
 Every cut that turned a side on late, to stop the overlap current, also
 shortened or slowed the pull-up at ss_hot, where the on-phase at the last
 carrier gate (350 to 400 ps) is barely longer than the chain's own edges: the
-gate topped out at 1.8 to 2.5 V in cuts 2 and 9. A slow turn-on edge costs
+gate topped out at 1.8 to 2.5 V in cut 2, and cut 9 lost 1.6 dB there with its
+driver supply at ss_hot down to 33.8 mW, which points the same way. A slow turn-on edge costs
 output power too (cut 11), because the class-E_VV switch closes at about
 1.2 VDD, not at zero. In cuts 5 and 7 in_p still crossed vdrv less 1 V before
 in_n was under 0.8 V, so those cuts did not break before making at all, and
 splitting the output stage with no skew (cut 10) cost 2.5 mW more than the
-single stage, since the two inputs then move at slightly different times.
+single stage. The two inputs then move at slightly different times, which we
+take to be the cause; it was not looked into further.
 
 The driver keeps its single output stage, which drives both of the core's
 inputs, and the core keeps its split inputs for a later driver. With the
@@ -824,14 +826,14 @@ starts about 290 ps after the timer's, at the carrier rather than the
 carrier gate's input, and the pass stage adds about 100 ps, so to stay off
 after normal pulses at 860 MHz at ff_cold its set time must be at least about
 1.55 on-phases there. It comes to 1.5 to 2.8 on-phases (``limit``), 0.76 to
-0.84 of the crossing at each corner, and every stuck pulse that it ends stays
-under 5.0 V. The control share is half the timer's so that control near vdrv
+0.84 of the crossing at each corner (the limit timed at 860 MHz against the
+crossings at 915 MHz), and every stuck pulse that it ends stays under 5.0 V. The control share is half the timer's so that control near vdrv
 lengthens the limit less than the on-phase.
 
 Found and not mended: with the loop's control forced to vdrv at ss_cold and
-860 MHz (a scratch run that holds control by a source), the timer's own pulses
-reach 802 ps and the drain 5.00 V, and a stuck pulse that the limit ends
-reaches 5.78 V. The loop's windup guard keeps control off that rail in every
+860 MHz (a scratch run that holds control by a source, made with the first
+drawn core), the timer's own pulses reach 802 ps and the drain 5.00 V, and a
+stuck pulse that the limit ends reaches 5.78 V. The loop's windup guard keeps control off that rail in every
 bench, but no row covers a control node held there.
 
 Drawn core's vss path under its current density
