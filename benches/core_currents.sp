@@ -1,33 +1,11 @@
 inswing core_currents: the core's drain, vss, vdrv and gate currents at 915 MHz, for the layout's current-density budget (run with --schematic)
 
-.include $ROOT/circuits/inswing_network.spice
+.include $ROOT/benches/core_drive.inc
 
-.param freq=915e6
-.param period={1/freq}
-.param turn_on=1.0
-.param edge=100p
-.param high_width=272p
 .csparam freq={freq}
-.csparam turn_on={turn_on}
-.csparam driver_supply={vdrv}
-.csparam drain_supply={vdrain}
 
-* board supplies
+* core supply
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
-Rrf rf_board 0 50
-
-* a copy of the driver's output stage with its wire load, driving the pfet and nfet inputs
-* together as in inswing_analog; its input is an ideal vdrv-level pulse, high for high_width,
-* which sets the switch on-time near 40 % at tt
-Vlast last vss pulse(0 {vdrv} 0.2n {edge} {edge} {high_width} {period})
-XMFP driven last vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10
-XMFN driven last vss vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5
-Cw_out driven vss 40f
-
-* on-chip vdrv decoupling as in inswing_analog
-XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
 
 * Device currents are read by instance name, which only the schematic netlist keeps, and the
 * port currents through zero-volt sources
@@ -35,7 +13,6 @@ Xcore driven driven gate drain_core vdrv_core vss_core inswing_core
 Vprobe_drain drain drain_core 0
 Vprobe_vdrv vdrv vdrv_core 0
 Vprobe_vss vss_core vss 0
-Xboard drain rf_in vdd vdrv vss vss_rx rf_board vdd_board vdrv_board vdrain_board out inswing_network
 
 .control
 set num_threads=1
@@ -116,6 +93,5 @@ echo "shunt_avg_ma = $&shunt_avg_ma"
 echo "shunt_rms_ma = $&shunt_rms_ma"
 echo "shunt_peak_ma = $&shunt_peak_ma"
 .endc
-
 
 .end

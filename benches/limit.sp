@@ -1,8 +1,5 @@
 inswing limit: the on-time limit alone ends a stuck carrier's pulse at 860 MHz
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/inswing_network.spice
-
 .param freq=860e6
 .param edge=150p
 * 60 whole cycles for the loop to settle, then the carrier stays high from the next rising edge on
@@ -15,13 +12,9 @@ inswing limit: the on-time limit alone ends a stuck carrier's pulse at 860 MHz
 .csparam t_end={t_end}
 .csparam driver_supply={vdrv}
 
-* board supplies and network
+* board supplies, network, enables, and the driver, clamp and core
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
-Xboard drain rf_in vdd vdrv vss vss_rx rf_in vdd_board vdrv_board vdrain_board out inswing_network
-Rrf_in rf_in 0 50
-Rvss_rx vss_rx 0 1
+.include $ROOT/benches/driver_board.inc
 
 * carrier at the driver input through about the level shifter's output resistance
 Vpulse carrier_pulse 0 pulse(0 {vdrv} 2n {edge} {edge} {0.5/freq-edge} {1/freq})
@@ -34,18 +27,6 @@ Cw_carrier carrier vss 15f
 * limit alone ends that pulse. Before then the timer ends every pulse as in operation.
 Vtimer_window timer_window 0 pwl(0 0 {t_edge-0.1/freq} 0 {t_edge-0.1/freq+10p} 1)
 Btimer_held xdriver.timer_live vss I = v(timer_window)*(v(xdriver.timer_live) - v(vdrv))/20
-
-* driver_on and clamp_off from a kit buffer, raised at 1 ns
-Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
-Renable enable_source enable 1k
-Xbuf_enable enable 0 0 vdd vdd enables sky130_fd_sc_hd__buf_2
-
-* driver, clamp and core as in the analog top, with its vdrv decoupling
-Xdriver carrier enables hold gate driven vdrv vss inswing_driver
-Xclamp enables gate hold vdrv vss inswing_clamp
-Xcore driven driven gate drain vdrv vss inswing_core
-XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
-Cw_hold hold vss 20f
 
 .control
 set num_threads=1

@@ -1,36 +1,17 @@
 inswing on_time_mismatch: switch on-time held by the on-time loop, one mismatch sample a run
 
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/circuits/inswing_network.spice
-
 .param freq=915e6
 .param edge=150p
 .csparam freq={freq}
 
-* board supplies and network
+* board supplies, network, enables, and the driver, clamp and core
 Vvdd vdd_board 0 {vdd}
-Vvdrv vdrv_board 0 {vdrv}
-Vvdrain vdrain_board 0 {vdrain}
-Xboard drain rf_in vdd vdrv vss vss_rx rf_in vdd_board vdrv_board vdrain_board out inswing_network
-Rrf_in rf_in 0 50
-Rvss_rx vss_rx 0 1
+.include $ROOT/benches/driver_board.inc
 
 * carrier at the driver input, vdrv swing, through about the level shifter's output resistance
 Vcarrier carrier_source 0 pulse(0 {vdrv} 2n {edge} {edge} {0.5/freq-edge} {1/freq})
 Rcarrier carrier_source carrier 300
 Cw_carrier carrier vss 15f
-
-* driver_on and clamp_off from a kit buffer, raised at 1 ns
-Venable enable_source 0 pwl(0 0 1n 0 1.2n {vdd})
-Renable enable_source enable 1k
-Xbuf_enable enable 0 0 vdd vdd enables sky130_fd_sc_hd__buf_2
-
-* driver, clamp and core as in the analog top, with its vdrv decoupling
-Xdriver carrier enables hold gate driven vdrv vss inswing_driver
-Xclamp enables gate hold vdrv vss inswing_clamp
-Xcore driven driven gate drain vdrv vss inswing_core
-XCDRV vdrv vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=84
-Cw_hold hold vss 20f
 
 * reltol at twice ngspice's default takes a third fewer Newton iterations on the switching
 * edges. At tt it moved no judged figure by more than 0.01 dB, 0.01 point of on-time or 3 mV.
