@@ -396,7 +396,7 @@ integrator items) are not taken yet.
        need, each shown before and after; no shorter ``on_time_loop`` gave the
        same margin.
      - the README's CI time, with CPU minutes by bench
-     - 21.4 minutes and 160.0 minutes of CPU in the last fresh-clone run
+     - 22.7 minutes and 169.9 minutes of CPU in the last fresh-clone run
        on this machine's 8 cores; the README gives the CPU of each bench
 
 On-time budget

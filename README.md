@@ -13,7 +13,7 @@ clk, enable, rst_n --[sequencer]-- receiver_on, shifter_on, driver_on, clamp_off
 
 ## Results
 
-The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores, commit 67d5bac; see CI time below), in which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
+The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores, commit 9beea5e; see CI time below), in which `signoff run` judged both configurations, `signoff/inswing.toml` for the whole amplifier and `signoff/inswing_core.toml` for the drawn core. The core is drawn: every bench of the whole amplifier simulates Magic's extraction of it, with its parallel fingers merged into one instance each (`layout/merge_parallel.py`; the design notes say why), and the receiver, level shifter, driver with its on-time loop, and clamp are simulated from their schematics. `signoff` reports the rows as "met on the schematic" because those blocks are not drawn. The model's rows compare the Python model, fed by block runs at the same corner, with the whole chain, and the sequencer's rows come from Icarus and from the OpenROAD flow. "Worst" is the worst of the corners tt, ss and ff at -40 C and 125 C; rows marked "own row" are the project's, from the design review.
 
 | row | limit | worst | where | margin | typical (tt) |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures are from the last fresh-clone run of `.ci/run` (empty HOME, 8 cores,
 | driver supply (own row, open) | at most 45 mW | 63.5 mW (missed) | tt only | 18.5 mW over | 63.5 mW |
 | switch on-time at 1.0 V (own row) | 38 to 42 % | 39.09 to 40.36 % | ss_hot, ff_hot | 1.09 points | 39.90 % |
 | on-time loop phase margin (own row) | at least 60 deg | 66.6 deg | ss_hot | 6.6 deg | 83.6 deg |
-| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.22 to 40.20 % | tt, 30 samples | 1.22 points |  |
+| switch on-time, 30 mismatch samples (own row) | 38 to 42 % | 39.20 to 40.16 % | tt, 30 samples | 1.20 points |  |
 | peak drain voltage after a stuck pulse that the on-time limit ends, 860 MHz, 2.0 V (own row) | at most 5.0 V | 4.67 V | ff_hot | 0.33 V | 4.59 V |
 | on-time limit's stuck pulse less the normal on-phase, 860 MHz, 2.0 V (own row) | at least 100 ps | 238 ps | ff_cold | 138 ps | 427 ps |
 | on-time limit's output on normal pulses, 860 MHz, 2.0 V (own row) | at most 0.5 V | 0.22 V | ff_cold | 0.28 V | 0.09 V |
@@ -60,11 +60,11 @@ On-time limit: `pa` prints the highest voltage of the limit's output over its la
 
 | corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| normal on-phase at the gate's 1.0 V (ps) | 457 | 452 | 448 | 469 | 453 |
-| stuck pulse that the limit ends (ps) | 884 | 1245 | 963 | 864 | 691 |
+| normal on-phase at the gate's 1.0 V (ps) | 457 | 452 | 449 | 469 | 453 |
+| stuck pulse that the limit ends (ps) | 883 | 1245 | 963 | 864 | 691 |
 | ratio | 1.93 | 2.75 | 2.15 | 1.84 | 1.53 |
 | drain's peak after it (V) | 4.59 | 4.50 | 4.52 | 4.67 | 4.66 |
-| crossing less the stuck pulse, extrapolated, reads low (ps) | 231 | 378 | 290 | 177 | 152 |
+| crossing less the stuck pulse, extrapolated, reads low (ps) | 231 | 378 | 289 | 178 | 152 |
 | limit's output on the 20 normal pulses before (V) | 0.09 | 0.08 | 0.09 | 0.10 | 0.22 |
 
 The set time is longer than the 1.25 to 1.35 on-phases that the plan chose, because the crossings where a stuck pulse takes the drain to 5.0 V were measured at 821 ps (ff_cold) to 1484 ps (ss_hot), far later than estimated (`doc/recorded_runs.rst`, design notes). With the timer's output tied high in a copy (`make timer-held-high`, a deliberate test bug) the drain stays at or under 3.95 V at every corner.
@@ -107,46 +107,47 @@ The schematic-core run was made with the on-time limit's discharge device at 1.1
 
 ### CI time
 
-The last fresh-clone run of `.ci/run` (empty HOME), made with `make ci-cpu` on an 8-core AMD EPYC virtual machine with 24 GB and nothing else running, on commit 67d5bac (the commits after it change documents only), was green and took 21.4 minutes, with 160.0 minutes of CPU (user and system time of the whole run). `inswing` ended in `SIGNOFF OPEN` with only the listed driver supply row missed, and `inswing_core` in `SIGNOFF PASS`. The two runs before it on the same machine, before the benches below were cut and the core redrawn, took 22.8 and 25.9 minutes (172.2 and 195.6 minutes of CPU), so the machine itself moves by about a tenth from run to run. The same benches as then took 31.6 minutes (232 minutes of CPU) in a fresh-clone run made in an earlier session on another 8-core machine, and 13.0 minutes (93 minutes of CPU) on a third, so CPU minutes on one machine are no measure of another's: the budget of 200 CPU minutes and 30 minutes holds on this machine, and on the slowest one seen it would need the cut to go on.
+The last fresh-clone run of `.ci/run` (a clone of main beside a copy of `../shared`, empty HOME), made with `make ci-cpu` on an 8-core AMD EPYC virtual machine with 24 GB and nothing else running, on commit 9beea5e (the commits after it change documents only), was green and took 22.7 minutes, with 169.9 minutes of CPU (user and system time of the whole run). `inswing` ended in `SIGNOFF OPEN` with only the listed driver supply row missed, and `inswing_core` in `SIGNOFF PASS`. The run before it on the same machine, on commit 67d5bac (the same circuits, with the driver benches' hook-up not yet shared), took 21.4 minutes and 160.0 minutes of CPU, and the two before those, before the benches below were cut and the core redrawn, 22.8 and 25.9 minutes (172.2 and 195.6 minutes of CPU), so the machine itself moves by about a tenth from run to run. The benches of those two earlier runs took 31.6 minutes (232 minutes of CPU) in a fresh-clone run made in an earlier session on another 8-core machine, and 13.0 minutes (93 minutes of CPU) on a third, so CPU minutes on one machine are no measure of another's: the budget of 200 CPU minutes and 30 minutes holds on this machine, and on the slowest one seen it would need the cut to go on.
 
 CPU by bench in the last run, as `make ci-cpu` printed it (pidstat beside `.ci/run`, tallied by `doc/cpu_table.py`):
 
 | bench or step | runs | CPU minutes | share |
 |---|---|---|---|
-| on_time_loop | 5 | 18.7 | 12 % |
-| on_time_mismatch | 30 | 16.6 | 11 % |
-| wakeup | 5 | 14.2 | 9 % |
-| wakeup_peak | 5 | 12.2 | 8 % |
-| pa | 10 | 11.6 | 7 % |
-| reset_in_packet | 5 | 11.1 | 7 % |
-| model |  | 8.4 | 5 % |
-| powerdown | 5 | 8.4 | 5 % |
-| vdd_loss | 5 | 8.2 | 5 % |
-| receiver_start | 5 | 7.0 | 4 % |
-| carrier_loss | 5 | 6.9 | 4 % |
-| receiver_duty | 30 | 6.6 | 4 % |
-| fault clamp_bleed_to_vdrv | 5 | 6.3 | 4 % |
-| vdd_absent | 5 | 4.7 | 3 % |
-| level_shifter | 5 | 3.6 | 2 % |
-| band | 1 | 3.0 | 2 % |
-| sequencer_timing | 5 | 2.0 | 1 % |
-| core | 5 | 1.7 | 1 % |
-| sequencer flow (OpenROAD, Yosys, KLayout) |  | 1.7 | 1 % |
-| limit | 5 | 1.6 | 1 % |
-| fault shunt_mim_density | 5 | 1.5 | 1 % |
-| set-up, build and pytest |  | 0.5 | 0 % |
+| on_time_loop | 5 | 22.2 | 13 % |
+| on_time_mismatch | 30 | 15.4 | 9 % |
+| wakeup | 5 | 13.6 | 8 % |
+| pa | 10 | 12.7 | 8 % |
+| wakeup_peak | 5 | 12.3 | 7 % |
+| reset_in_packet | 5 | 11.0 | 7 % |
+| vdd_loss | 5 | 9.6 | 6 % |
+| carrier_loss | 5 | 8.1 | 5 % |
+| model |  | 8.0 | 5 % |
+| receiver_start | 5 | 7.9 | 5 % |
+| powerdown | 5 | 7.5 | 4 % |
+| receiver_duty | 30 | 7.0 | 4 % |
+| fault clamp_bleed_to_vdrv | 5 | 6.2 | 4 % |
+| vdd_absent | 5 | 6.0 | 4 % |
+| level_shifter | 5 | 4.3 | 3 % |
+| band | 1 | 2.9 | 2 % |
+| core | 5 | 2.4 | 1 % |
+| limit | 5 | 2.3 | 1 % |
+| sequencer_timing | 5 | 2.3 | 1 % |
+| fault shunt_mim_density | 5 | 2.1 | 1 % |
+| sequencer flow (OpenROAD, Yosys, KLayout) |  | 1.8 | 1 % |
 | signoff itself |  | 0.5 | 0 % |
+| set-up, build and pytest |  | 0.5 | 0 % |
 | core DRC, LVS and extraction |  | 0.4 | 0 % |
-| receiver_loop | 5 | 0.1 | 0 % |
 | fault switch_gate_bar_short |  | 0.1 | 0 % |
-| other |  | 0.1 | 0 % |
-| fault sequencer_drain_direction | 1 | 0.0 | 0 % |
+| receiver_loop | 5 | 0.1 | 0 % |
+| other |  | 0.0 | 0 % |
+| fault sequencer_drain_direction |  | 0.0 | 0 % |
 | sequencer_bench | 1 | 0.0 | 0 % |
-| all | | 157.5 | |
+| sequencer bench and reset test (Icarus) |  | 0.0 | 0 % |
+| all | | 167.3 | |
 
-The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 157.5 of the 160.0 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work one and a half to two times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
+The table sums pidstat's one-second samples of each process by the run folder on its command line, so it misses each process's last second and anything shorter, and holds 167.3 of the 169.9 minutes that `time` gave the whole run. With ten jobs a configuration and both configurations side by side the machine is full, and every run is slower than alone: a 40 ns whole-chain run took 13.2 s of CPU alone and 18 to 27 s each with eight copies side by side. The CPU minutes of a full 8-core machine therefore count the same work one and a half to two times over; on a 2-core machine the same benches would take roughly an hour, an estimate from that ratio that was not run.
 
-`sequencer_timing`, `vdd_loss` and `reset_in_packet` were cut to the time their figures need before this run (earlier enable edges and a 400 ps step limit in the first, 150 ns and 30 ns less of quiet run in the others), each shown at every corner to give the same judged figures (`doc/recorded_runs.rst`): from 5.9, 14.3 and 13.4 CPU minutes in the run before to 2.0, 8.2 and 11.1 here. No shorter `on_time_loop` gave the same phase margin: shorter records, an earlier step, looser time-step control and device bypass each moved it by 0.65 to 4.4 degrees at some corner, and on the driver, clamp and core alone, fed from a vdrv-level pulse, it gives 60.9 degrees at ss_hot against the whole chain's 66.9.
+`sequencer_timing`, `vdd_loss` and `reset_in_packet` were cut to the time their figures need before this run (earlier enable edges and a 400 ps step limit in the first, 150 ns and 30 ns less of quiet run in the others), each shown at every corner to give the same judged figures (`doc/recorded_runs.rst`): from 5.9, 14.3 and 13.4 CPU minutes in the run of 172.2 minutes to 2.3, 9.6 and 11.0 here. No shorter `on_time_loop` gave the same phase margin: shorter records, an earlier step, looser time-step control and device bypass each moved it by 0.65 to 4.4 degrees at some corner, and on the driver, clamp and core alone, fed from a vdrv-level pulse, it gives 60.9 degrees at ss_hot against the whole chain's 66.9.
 
 Earlier cuts, each shown before and after in `doc/recorded_runs.rst`: the whole-chain benches (`pa`, `band`, `wakeup`, `wakeup_peak`, `reset_in_packet`, `vdd_loss`, `carrier_loss`, `on_time_mismatch`) and `powerdown` run at twice ngspice's default reltol, which takes a third of the Newton iterations away while moving no judged figure at tt by more than 0.01 dB, 0.01 point of on-time or 3 mV; `core` runs under a 20 ps step limit; `make signoff` gives `signoff run` ten jobs, so that each planted fault reruns its five corners in one wave; and the reset in `wakeup`, `wakeup_peak` and `reset_in_packet` is released ahead of the first clock edge.
 
